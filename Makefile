@@ -1,0 +1,46 @@
+# konvernier: build and checks.
+#   make            netlist the xschem leaf cells into build/xschem/
+#   make convert    the conversion at typical: lock, then the 12-event sweep (prints intervals and codes)
+#   make check      the README's test command: the measurement-script tests (CI runs signoff itself)
+#   make lock-tt / range-tt / cp-tt   one bench at typical, while designing
+#   make review     the design-review runs (review-o1 ... review-l4), whole circuit at typical
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := delay_cell delay_bias bias_mirror pfd startup charge_pump cp_buffer tap_sampler \
+         phase_select start_latch sequencer arbiter out_buffer
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON ?= python3
+CONFIG := signoff/konvernier.toml
+
+all: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem build/xschem-home/.xschem
+	HOME=$(CURDIR)/build/xschem-home xschem --rcfile $(XSCHEMRC) -n -s -q -x -o $(CURDIR)/build/xschem \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*; see build/xschem/$*.log"; exit 1; }
+
+convert: all
+	signoff sim $(CONFIG) convert --corner tt
+
+lock-tt range-tt cp-tt: all
+	signoff sim $(CONFIG) $(@:-tt=) --corner tt
+
+# design-review runs of the whole circuit at typical (minutes each); results recorded in docs/review.md
+review-lock: all
+	$(PYTHON) tools/review.py lock | tee build/review-lock.txt
+review-o1 review-o5 review-l2 review-l3 review-l4: all
+	@test -f build/review/lock/lock.json || $(MAKE) review-lock
+	$(PYTHON) tools/review.py $(@:review-%=%) | tee build/$@.txt
+review: review-o1 review-o5 review-l2 review-l3 review-l4
+
+check:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
+
+.PHONY: all convert check clean lock-tt range-tt cp-tt review review-lock review-o1 review-o5 review-l2 review-l3 review-l4

@@ -1,0 +1,1 @@
+"""konvernier measurement scripts: raw files, edges, the code equation and the figures."""

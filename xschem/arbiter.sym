@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 80 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=A dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=B dir=in}
+B 5 97.5 -2.5 102.5 2.5 {name=Q dir=out}
+B 5 97.5 17.5 102.5 22.5 {name=QB dir=out}
+B 5 -102.5 37.5 -97.5 42.5 {name=VDD dir=inout}
+B 5 -102.5 57.5 -97.5 62.5 {name=VSS dir=inout}
+T {@symname} -70 85 0 0 0.25 0.25 {}
+T {@name} -70 -40 0 0 0.25 0.25 {}
+L 4 -100 0 -80 0 {}
+T {A} -75 -6 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20 {}
+T {B} -75 14 0 0 0.2 0.2 {}
+L 4 -100 40 -80 40 {}
+T {VDD} -75 34 0 0 0.2 0.2 {}
+L 4 -100 60 -80 60 {}
+T {VSS} -75 54 0 0 0.2 0.2 {}
+L 4 80 0 100 0 {}
+T {Q} 75 -6 0 1 0.2 0.2 {}
+L 4 80 20 100 20 {}
+T {QB} 75 14 0 1 0.2 0.2 {}

@@ -1,0 +1,130 @@
+# Design failures
+
+Each design failure met while building konvernier, with its cause and its fix (or "open" with the
+next step). Newest issue last. Figures name the run that showed them; block runs named "block
+run" were one-off decks at tt, not kept in the repository, unless a file is named.
+
+## Issue 2: first cut of the whole circuit
+
+### delay_cell: delay hardly controlled by the starving current
+Cause: with 1 um / 0.5 um starving devices and minimum switches the cell was 120 ps even at
+100 uA, its unstarved delay close to the 125 ps target, so the bias had almost no range.
+Fix: starving devices 4 um / 0.26 um (N) and 8 um / 0.26 um (P) in series with 0.5 um / 1 um
+switches; the cell then follows delay = 69 ps + 3300 ps·uA / I (block run, a 10-cell line at tt).
+Open: the starving devices are about 1 um² and 2 um², far below the 80-100 um² the plan gives for
+matching (finding B2); see the second review's case 3.
+
+### delay_bias: a linear V-to-I gives a lock point near the bottom rail
+Cause: the cell's delay goes as 1/I, so a current linear in VCTRL gives a delay that bends, with
+the fast lock point at 0.26 V and little gain above 0.8 V.
+Fix: a near square-law N transconductor (1 um / 1 um, light degeneration) for the upper half and a
+weak P transconductor (1 um / 2 um) that subtracts current at the bottom; the fast line then locks
+near 0.47 V and the slow near 0.37 V (range bench, tt).
+
+### delay_bias: one leaf for both DLLs
+Cause: the slow line needs every cell current scaled by 8/9; a parameterised subcircuit is not a
+leaf that xschem and signoff treat alike.
+Fix: a ninth VBN diode unit switched in by a static SLOW pin: the cell current is then the bias
+current × 8/9 in the slow DLL. The fast and slow DLLs differ only in that tie.
+
+### charge_pump: replica loop unbalanced by a ramping VCTRL
+Cause: the replica loop's 0.15 pF compensation cap went from its node R to VSS; as VCTRL ramps, R
+must follow and the replica sink is off by C_R·dV/dt, copied ×5 into the main sink: the
+acquisition slope was off by up to 2× (pump block run with an ideal follower).
+Fix: the cap returns to VCTRL.
+
+### cp_buffer: the dump node sagged during one-sided pulses; the DLL stalled
+Cause: the buffer's class-A output sourced only ~17 uA, so while UP ran alone the 50 uA sink,
+steered to VDUMP, dragged it to ~0.1 V; when DN then switched the sink onto VCTRL its drain
+charge-shared with the loop cap. In the first DLL run VCTRL stalled at 0.31 V for 15 cycles with
+a net UP of 110-125 ps a cycle.
+Fix: class-AB output (the PMOS driven through a coupling cap), faster output devices, a 0.1 pF
+hold cap on VDUMP. Max |VDUMP − VCTRL| during acquisition fell from 306-395 mV to 86-115 mV and
+the slope became 13-18 mV/cycle against ~19 ideal (pump block run).
+Open: tracking is still above the plan's 5 mV during acquisition (it holds 1.6 mV in lock, cp
+bench dump_error_mv); the PMOS source runs out of headroom near 0.95 V at ss 85 C (UP/DN mismatch
+17.8 %, pump block run).
+
+### cp_buffer: offset of the first class-AB version
+Cause: the mirror devices' current density did not match the output NMOS (10 against 4 uA/um):
+3.4 mV dump error and −5.3 mV drift over 50 equal pulses. Fix: 1.0 um / 0.25 um mirrors.
+
+### cp_buffer: phase margin with a small Miller cap
+Cause: 9×9 um and 11×11 um Miller caps gave 57° (0.95 V) and 55° (ff, −20 C). Fix: 12×12 um:
+≥ 72.6° at every corner tried (pump block run), 76.2° at tt (cp bench).
+
+### charge_pump: mirror ratios from wide fingers
+Cause: in sg13_lv the current per um depends strongly on finger width: a 40 um single-finger PMOS
+gave 0.3 uA where 50 uA was meant. Fix: every matched or ratioed device uses the same finger
+width; ratios are set by the finger count.
+
+### charge_pump: charge left by equal 40 ps pulses
+Cause: clock feedthrough and charge injection of 4 um / 2 um switches: −15 mV over 50 cycles.
+Fix: 6 um P / 1.5 um N switches in 5 fingers: −0.6 mV over 50 cycles (tuned at 0.6 V, tt only).
+
+### pfd: reset pulse 164 ps, not the plan's 40 ps (open)
+Cause: at tt a loaded static gate is 25-70 ps; a three-gate reset loop is ~75 ps, and the lagging
+pulse needs ~150 ps to reach full swing into the pump's switch gates (at 90 ps it peaked at 0.93 V
+and the PFD gain near zero skew was 1.5-1.76).
+Fix taken: two inverters in the reset path; every pulse is full swing, the reset is 164 ps and
+the gain near zero ~1.2. Consequence: the pump's UP/DN mismatch must stay near 0.6 % to keep the
+static phase error under 1 ps (error budget, section 7). Next: a faster reset AND or a dynamic PFD.
+
+### startup: EN low for 2.965 ns rather than 3 ns (open)
+Cause: the EN flop and its buffers fall ~35 ps slower than they rise. The lines drain in ≤ 2.2 ns,
+so the margin holds; a fourth shift stage would make it a strict 3 cycles.
+
+### tap_sampler: a StrongARM sampler decided ~90 ps after START
+Cause: a PMOS-input StrongARM integrates ~60 ps before it regenerates at ~1 um devices; the
+NMOS variant needs a two-stage clock buffer (82 ps). A merged-reference variant always resolved
+one way: a floating internal node was pumped to 1.5 V by the tap's coupling.
+Fix (first cut): a fast static flop, closed by its clock's falling edge; δs = 15.4 ps (sampler
+block run, 0.25 ps steps). The planned sense-amplifier flop stays open for the next issue.
+
+### tap_sampler: slow CT and a slow decision near the balance point (open in part)
+Cause: δs was tuned by a weak clock inverter, and CT waited for its slow tail (176-250 ps).
+Fix: CT is enabled by its own fast inverter from START (70-110 ps).
+Open: a tap within ~3 ps after the decision point resolves slowly (SEL settles 420-496 ps after
+START against ARM at 500 ps); it only moves SEL before ARM and never selects two taps.
+
+### phase_select: a wired tri-state mux shifted STOP against STARTV
+Cause: eight tri-state inverters on one node, weakly held select lines and a node that charges
+by leakage: STOP 3.4 ps ahead of STARTV, 5 ps different after idle.
+Fix: a static tree of pin-symmetric NAND/NOR gates, the dummy path the same four gates:
+|STOP − STARTV latency| ≤ 0.55 ps over 40 events (phase-select block run).
+
+### sequencer: slow CLR edge
+Cause: the CLR gate took its input from the slow long-channel delay stage (0.38 ns edge).
+Fix: two minimum inverters between them (71 ps edge), a longer delay device to keep 0.81 ns.
+
+### whole circuit: a transient of the whole circuit too slow for CI
+Cause: every PSP transistor is evaluated at every Newton iteration whether it switches or not;
+1,800 transistors cost ~23 us a time point, and the operating point with the latches took a
+minute of gmin and source stepping before the transient began.
+Fix: runs start from zero node voltages (uic) with only the control voltages set, and take
+at most 20 ps steps; a 12 ns slice fell from 115 s to 55 s. The 20 ps step moves a line's delay
+by +0.4 % against a converged 2 ps step (line block run), the same for every cell, which the
+DLLs lock out.
+
+### event path: the sampler saw the taps 81 ps late against the Vernier (finding O1 again)
+Cause: the sampler was clocked by the START latch itself, but the taps it samples are tap-buffer
+outputs (62 ps behind their cells) and R1, driven by the latch's sharp edge, is 19 ps slower than a
+line cell; the Vernier's residue was therefore short by ~81 ps: 8 of 12 events of the first
+conversion run coded F = 0 and the code error was 3.29 LSB (convert bench, tt, first run).
+Fix: the sampler is clocked by R1's tap, the same cell and tap buffer that start the START path to
+the Vernier, and the selector's decoder takes the thermometer one place on (j = c + 6 unchanged);
+the sampler's own clock buffer (XMB1N 0.58 → 1.2 um) moves its decision 16 ps earlier, so that the
+residue's top stays below 10 fine codes (the second conversion run had one event at F = 10, ERR).
+
+### pfd and charge_pump: 10-14 ps of net charge a cycle at zero phase error
+Cause: the PFD's UP/UPB outputs drive the pump's 6 um P switches (~12 fF) and DN/DNB its 1.5 um N
+switches (~3 fF); their edges differ (UP 54 ps, DN 46 ps, DNB 29 ps), and the steering pump turns
+an edge-rate difference into net charge (ideal pulses with 60 ps UP and 20 ps DN edges: −36 ps of
+I_cp a cycle; equal edges: +1.7 ps; pump block runs at tt). The slow DLL settled 9.7 ps off
+(lock bench, tt: slow_phase_error −9.7 / −8.8 ps at rails 0 / 1), the slow line 1 % short, the
+fine LSB 8 % small; the fast DLL looked right only because T0 carried more load than T8.
+Tried: dummy gate loads on DN/DNB (−10.8 ps), drivers twice as strong in the PFD (−16.8 ps), a
+smaller P switch (−8.7 ps): none. Fix: the pump drives its four switch gates from local inverters
+sized to their loads (4u/2u for the P switches, 1u/0.5u for the N switches): +1.6 to +2.8 ps over
+0.35-0.6 V (PFD and pump block run). And every tap now carries the same load (dummy output buffers
+on T1-T3, T5-T8, the sampler and mux gates on T8).

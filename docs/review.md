@@ -1,0 +1,38 @@
+# konvernier review table
+
+Every finding of "konvernier design review" (O1–O5, L1–L5, B1–B5) and every case of the second
+review of the plan (issue 4, cases 1–4), with the test or run that keeps it, its status, and the
+run that showed it. Runs: a signoff bench (`signoff sim signoff/konvernier.toml BENCH --corner tt`,
+or CI's `signoff run`), a make target of the whole circuit at typical (`make review-RUN`,
+tools/review.py), or a pytest test (`make check`). "Not built yet" names the issue that brings it.
+Status words: **met** (the run showed it holds), **missed** (the run showed it does not; on
+signoff/pending where it is a locked row), **open** (no run yet), **not built yet**.
+
+## Findings of the design review
+
+| finding | test or run that keeps it | status | run that showed it |
+|---|---|---|---|
+| O1 sampler offset sign | `make review-o1`: events swept across the 3→4 seam in 2 ps steps; prints δs (15.6 ± 10 ps) and the code steps. Every corner: next issue | see below | review-o1, tt |
+| O2 dummies ahead of the first counted stage | convert bench: code_error_lsb ≤ 1 at tt; mid-segment events coded floor(t/LSB) (the convert bench prints each event's v against floor(t/LSB)) | see below | convert, tt |
+| O3 one start-up rule for both DLLs | lock bench, both rails, every corner (fast_lock, slow_lock rows); masks per instance (fast: reference only; slow: both) | see below | lock, tt, rails 0 and 1 |
+| O4 model's time origin | model_agreement row at every corner | not built yet (the model, a later issue) | — |
+| O5 period boundary is TZ's | `make review-o5`: events at TZ −2.5 … +2.5 LSB; codes 62, 63, 0, 1 and BORROW placing each event within 1.5 LSB of its time | see below | review-o5, tt |
+| L1 loop gain at a rail | range bench: fast/slow_lock_position and fast/slow_least_gain_ns_per_v (own figures); lock rows from both rails | see below | range, tt |
+| L2 EVENT qualification | `make review-l2`: a second EVENT 1.5 ns after the first, and a 6 ns EVENT: three conversions for four EVENT edges, the first code unchanged | see below | review-l2, tt |
+| L3 metastable sampler | `make review-l3`: EVENT at the sampler's balance point in 0.5 ps steps: every code valid, within 1 LSB of its neighbours | see below | review-l3, tt |
+| L4 short RSTN pulse | `make review-l4`: from rail 1, a 0.2 ns RSTN pulse after lock; both DLLs back within 4 ps in ≤ 100 cycles | see below | review-l4, tt |
+| L5 dump node at ss_cold | cp bench: dump_error_mv (≤ 5 mV) and updn_mismatch_pct (≤ 3 %) over 0.25–0.95 V, own figures at every corner | see below | cp, tt (CI: every corner) |
+| B1 seam DNL | dnl, dnl_mismatch rows (model); lock bench prints e_f and e_s | e_f, e_s: see lock; DNL not built yet (model) | lock, tt |
+| B2 matching sizing | delay-cell mismatch run printing σ(delay)/delay | not built yet (next issue: corners and mismatch); first-cut starving devices are 1–2 um², far below the 80–100 um² that B2 asks (see case 3) | — |
+| B3 loop gain from I_cp and C_loop | lock rows, every corner, both rails; I_cp/C_loop = 50 uA / 0.25 pF = 200 V/us in dll | see below | lock, tt |
+| B4 sampler and decoder settle against ARM | convert bench: sel_settle_ps (own figure, [[goal]] ≤ 400 ps) and arm_after_start_ps | see below | convert, tt |
+| B5 line power counted at half | cell bench: energy_fj, power_mw of one sized delay cell ([[goal]] ≤ 0.13 mW); analog_power row | met at tt: 30.2 fJ a cycle, 0.030 mW | cell, tt |
+
+## Cases of the second review of the plan (issue 4)
+
+| case | what was done | status | run |
+|---|---|---|---|
+| 1 BORROW makes the pixel counter 1 ns wrong before a TZ edge | Held, by reading: with the plan's rule (copy by CODE's MSB, subtract BORROW) an event 10 ps before TZ edge N reads period N−2. The rule for the pixel counter is now the second review's: the TZ copy for codes 16–47, the TH copy otherwise, one added for codes 0–15, BORROW never subtracted; both copies are latched on their own edges (TZ↑, TH↑). It belongs to the code assembly and the datasheet, which are not built yet; review-o5 shows the codes and BORROW that it uses | not built yet (on signoff/pending) | review-o5 (codes and BORROW) |
+| 2 mux input skew missing from the DNL budget | Held: the error budget now carries a mux-skew term (≤ 0.6 ps σ between neighbouring inputs; worst seam 0.56 LSB). The nominal STOP latency over the eight inputs spread 0.8 ps (241.7–242.5 ps, phase-select block run at tt, ideal taps). The event-path run that converts one event in each coarse segment and takes each tap's position at the Vernier's STOP input, at every corner and sample, comes with the model | still open (on signoff/pending) | — |
+| 3 starving area against lock time and power | Held, by the first cut: with 4 um / 0.26 um N and 8 um / 0.26 um P starving devices the VBN/VBP nodes carry ~1 pF and ~2 pF and the loops lock (lock bench); the plan's 90 um² devices would be ~45× that. Matching is therefore not met by area in this cut; the next issue carries it in parts that load the switched and loop nodes little (degeneration resistors, a fixed-current share on a static bias), shown on one cell for σ, range, lock and power together | still open (on signoff/pending) | lock, cell (tt) |
+| 4 the LSB fit across a seam passes a 20 % wrong LSB | Held: tests/test_figures.py::test_lsb_fit_ignores_a_seam_step builds the case (true LSB +20 %, a 1.6-code seam step) and shows a single straight line reading it inside ±15 %. Fixed: lsb_fit_ps is now one common slope with an intercept for each coarse segment (the tap SEL names); the test shows it returns the true 18.75 ps. The ±15 % limit is unchanged | fixed | make check |
