@@ -8,8 +8,9 @@ Runs start from an operating point with RSTN low (konvernier.whole).
 Run A, lock: the whole circuit idle, VCF and VCS from 0 V, 110 reference cycles. It gives the
 control voltages reached (mean of the last 10 ns) and TZ's latency behind REF.
 Run B, conversion: the whole circuit again, VCF and VCS starting at the voltages run A reached;
-after 10 ns, 12 EVENT edges 8 ns apart, event k at 500 ps + (k - 5.5) * 0.75 LSB after a TZ edge,
-so that the sweep crosses the seam between coarse segments 3 and 4 (codes 31 -> 32).
+after 10 ns, 12 EVENT edges 8 ns apart, event k at 500 ps + (k - 5.5) * 0.75 LSB after the edge of
+the sampler's tap 0 (TZ less its lag behind that tap, measured in run A, less a nominal 50 ps of
+EVENT to START), so that the sweep crosses the seam between coarse segments 3 and 4 (codes 31 -> 32).
 At each CAPTURE rising edge SEL[7:0] and FT[9:0] are read and coded by the code equation; t is the
 EVENT crossing less the latest TZ rising edge before it.
 Figures: code_error_lsb, lsb_fit_ps (one common slope, an intercept for each coarse segment),
@@ -28,7 +29,8 @@ from konvernier import code, edges, figures, whole  # noqa: E402
 N_EVENTS = 12
 STEP_LSB = 0.75
 PERIOD_NS = 8
-SEAM_PS = 500.0           # t of the seam between coarse segments 3 and 4
+SEAM_PS = 500.0           # the seam between coarse segments 3 and 4, after the sampler's tap 0
+LATCH_PS = 50.0           # EVENT to START, nominal: the code counts from START, t from TZ
 LOCK_NS = 112
 START_NS = 10
 SEL, FT = whole.SEL, whole.FT
@@ -44,7 +46,7 @@ def main():
     # run A: lock from rail 0
     d = os.environ["SIGNOFF_DIR"]
     wa = whole.simulate(d, "lock", whole.deck("convert run A: lock from rail 0", header(), ROOT, (0.0, 0.0), LOCK_NS,
-                                              ["ref", "tz", "vcf", "vcs", "xdut.t0", "xdut.t8", "xdut.t9", "xdut.s8"],
+                                              ["ref", "tz", "vcf", "vcs", "xdut.t0", "xdut.t0s", "xdut.t8", "xdut.t9", "xdut.s8"],
                                               "lock.raw", vdd))
     t = wa["time"]
     tail = t > t[-1] - 10e-9
@@ -53,6 +55,8 @@ def main():
     tz_r = edges.crossings(t, wa["v(tz)"], th)
     late = tz_r[tz_r > t[-1] - 20e-9]
     lat = float(np.median([z - edges.last_before(ref_r, z)[0] for z in late]))
+    t0s = edges.crossings(t, wa["v(xdut.t0s)"], th)
+    tz_lag = float(np.median([z - edges.last_before(t0s, z)[0] for z in late]))
     t0, t8, t9, s8 = (e[e > whole.EDGES_FROM_S] for e in
                       (edges.crossings(t, wa["v(xdut.%s)" % n], th) for n in ("t0", "t8", "t9", "s8")))
     n = min(len(t0) - 1, len(t8))
@@ -64,13 +68,16 @@ def main():
     print(f"lock_fast_phase_error_ps = {np.mean(fast_err[-10:]):.3f}")
     print(f"lock_slow_phase_error_ps = {np.mean(slow_err[-10:]):.3f}")
     print(f"tz_latency_ps = {lat * 1e12:.2f}")
+    print(f"tz_after_tap0_ps = {tz_lag * 1e12:.2f}")
 
     # run B: 12 events from the control voltages reached; REF rising edges at 0.5 ns + k ns
     lsb = code.LSB_PS * 1e-12
     events = []
     for k in range(N_EVENTS):
         ref_edge = (START_NS + PERIOD_NS * k + whole.REF_DELAY_NS) * 1e-9
-        events.append(ref_edge + lat + SEAM_PS * 1e-12 + (k - (N_EVENTS - 1) / 2) * STEP_LSB * lsb)
+        # centred where START meets the sampler's tap 4: TZ edge + seam - TZ's lag behind tap 0 - latch
+        centre = ref_edge + lat + (SEAM_PS - LATCH_PS) * 1e-12 - tz_lag
+        events.append(centre + (k - (N_EVENTS - 1) / 2) * STEP_LSB * lsb)
     stop = START_NS + PERIOD_NS * N_EVENTS + 4
     saves = ["event", "tz", "capture", "xdut.xev.start", "xdut.xev.arm"] + SEL + FT
     wb = whole.simulate(d, "convert", whole.deck("convert run B: 12 events across the 3->4 seam", header(), ROOT,
