@@ -24,10 +24,12 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*; see build/xschem/$*.log"; exit 1; }
 
 convert: all
-	signoff sim $(CONFIG) convert --corner tt
+	signoff sim $(CONFIG) convert --corner tt --samples 0
+	@echo "-- the 12 events (t from the TZ edge; v, CODE, BORROW, ERR by the code equation):"
+	@grep -E '^event ' build/signoff/konvernier.sim.convert/spec/convert/tt/command.log
 
-lock-tt range-tt cp-tt: all
-	signoff sim $(CONFIG) $(@:-tt=) --corner tt
+lock-tt range-tt cp-tt cell-tt: all
+	signoff sim $(CONFIG) $(@:-tt=) --corner tt --samples 0
 
 # design-review runs of the whole circuit at typical (minutes each); results recorded in docs/review.md
 review-lock: all
@@ -43,4 +45,4 @@ check:
 clean:
 	rm -rf build
 
-.PHONY: all convert check clean lock-tt range-tt cp-tt review review-lock review-o1 review-o5 review-l2 review-l3 review-l4
+.PHONY: all convert check clean lock-tt range-tt cp-tt cell-tt review review-lock review-o1 review-o5 review-l2 review-l3 review-l4

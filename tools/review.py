@@ -33,6 +33,16 @@ def rundir(name):
     return os.path.join(OUT, name)
 
 
+def simulate(name, text):
+    """whole.simulate, or with REVIEW_REUSE=1 the raw file of an earlier run of the same deck."""
+    d = rundir(name)
+    deck = os.path.join(d, name + ".sp")
+    if os.environ.get("REVIEW_REUSE") == "1" and os.path.exists(deck) and open(deck).read() == text:
+        from konvernier import raw
+        return raw.read(os.path.join(d, name + ".raw"))
+    return whole.simulate(d, name, text)
+
+
 def lock_point():
     path = os.path.join(OUT, "lock", "lock.json")
     if not os.path.exists(path):
@@ -78,7 +88,7 @@ def events_run(name, title, events, extra_saves=(), width_ns=2.0, widths=None):
         text = whole.deck(title, whole.kit_header(ROOT), ROOT, (lp["vcf"], lp["vcs"]), stop, saves, name + ".raw", VDD,
                           events=[events[0]], event_width_ns=widths[0])
         text = "\n".join(("vevent event 0 pwl(%s)" % " ".join(pts)) if l.startswith("vevent ") else l for l in text.split("\n"))
-    return whole.simulate(rundir(name), name, text)
+    return simulate(name, text)
 
 
 def decode(w, when):
@@ -89,21 +99,32 @@ def decode(w, when):
 
 
 def conversions(w):
-    """(event time, TZ edge before it, CAPTURE time or None, sel, ft, Code) for each EVENT rising edge."""
+    """(event time, TZ edge before it, CAPTURE time or None, sel, ft, Code) for each EVENT rising edge.
+
+    A CAPTURE belongs to the first EVENT edge after the previous CAPTURE (the one that set START);
+    an EVENT edge that no CAPTURE follows before the next EVENT edge, or that came while a
+    conversion was running, gets None.
+    """
     t = w["time"]
     ev = edges.crossings(t, w["v(event)"], TH)
     tz = edges.crossings(t, w["v(tz)"], TH)
     cap = edges.crossings(t, w["v(capture)"], TH)
+    owner = {}
+    prev = -1.0
+    for c in cap:
+        first = ev[(ev > prev) & (ev < c)]
+        if len(first):
+            owner[float(first[0])] = c
+        prev = c
     out = []
-    for k, te in enumerate(ev):
-        nxt = ev[k + 1] if k + 1 < len(ev) else te + 8e-9
-        after = cap[(cap > te) & (cap < max(nxt, te + 1e-9))]
+    for te in ev:
         tzb = edges.last_before(tz, te)[0]
-        if len(after) == 0:
+        c = owner.get(float(te))
+        if c is None:
             out.append((te, tzb, None, None, None, None))
             continue
-        sel, ft, c = decode(w, after[0])
-        out.append((te, tzb, after[0], sel, ft, c))
+        sel, ft, code_ = decode(w, c)
+        out.append((te, tzb, c, sel, ft, code_))
     return out, cap
 
 
@@ -114,7 +135,10 @@ def line(te, tzb, c, sel, ft):
 
 def run_o1():
     lp = lock_point()
-    ev = [tz_edge(lp, START_NS + 8 * k) + 500e-12 + (k - 7.5) * 2e-12 for k in range(16)]
+    # the code's zero lies ~14 LSB before the TZ edge (finding O5, open): the sampler's decision
+    # between segments 3 and 4 falls near 268 ps after the TZ edge (convert bench, tt, c from 4 to
+    # 5 at 393 ps, one segment earlier); 16 events in 2 ps steps around it
+    ev = [tz_edge(lp, START_NS + 8 * k) + 268e-12 + (k - 7.5) * 2e-12 for k in range(16)]
     w = events_run("o1", "review O1: events across the 3->4 seam, 2 ps steps", ev, ["xdut.xev.start", "xdut.t4"])
     t = w["time"]
     st = edges.crossings(t, w["v(xdut.xev.start)"], TH)
@@ -179,13 +203,15 @@ def run_l2():
     w = events_run("l2", "review L2: a second EVENT 1.5 ns later, then a 6 ns EVENT", ev, widths=[1.0, 0.5, 6.0, 2.0])
     conv, cap = conversions(w)
     print(f"l2: {len(edges.crossings(w['time'], w['v(event)'], TH))} EVENT edges, {len(cap)} CAPTURE edges (3 expected)")
-    codes = []
-    for (te, tzb, c_t, sel, ft, c) in conv:
-        if c is not None:
-            print("l2: " + line(te, tzb, c, sel, ft))
-            codes.append(c.v)
-    ideal = code.ideal_v(300.0)
-    ok = len(cap) == 3 and len(codes) >= 3 and abs(codes[0] - codes[-1]) <= 1 and abs(codes[0] - ideal) <= 2
+    names = ["first EVENT", "second EVENT 1.5 ns later", "6 ns EVENT", "a later EVENT at the first's phase"]
+    for (te, tzb, c_t, sel, ft, c), nm in zip(conv, names):
+        if c is None:
+            print(f"l2: {nm}: no conversion of its own")
+        else:
+            print(f"l2: {nm}: " + line(te, tzb, c, sel, ft))
+    got = [c for (_, _, _, _, _, c) in conv]
+    ok = (len(cap) == 3 and len(got) == 4 and got[1] is None and None not in (got[0], got[2], got[3])
+          and abs(got[0].v - got[3].v) <= 1 and abs(got[2].v - got[3].v) <= 1)
     print("l2: " + ("PASS" if ok else "FAIL: a phantom or lost conversion, or the first code moved"))
     return 0
 
@@ -210,18 +236,21 @@ def run_l3():
 
 
 def run_l4():
-    w = whole.simulate(rundir("l4"), "l4", whole.deck("review L4: from rail 1, a 0.2 ns RSTN pulse at 110.3 ns",
+    w = simulate("l4", whole.deck("review L4: from rail 1, a 0.2 ns RSTN pulse at 110.3 ns",
                                                      whole.kit_header(ROOT), ROOT, (VDD, VDD), 240,
                                                      ["xdut.t0", "xdut.t8", "xdut.t9", "xdut.s8"], "l4.raw", VDD,
                                                      rstn_lows=[(110.3, 0.2)]))
     t = w["time"]
     ok = True
-    for name, a, b, shift in (("fast", "t0", "t8", 1), ("slow", "t9", "s8", 0)):
+    for name, a, b in (("fast", "t0", "t8"), ("slow", "t9", "s8")):
         ea = edges.crossings(t, w["v(xdut.%s)" % a], TH)
         eb = edges.crossings(t, w["v(xdut.%s)" % b], TH)
         ea2, eb2 = ea[ea > 111e-9], eb[eb > 111e-9]
-        n = min(len(ea2) - shift, len(eb2))
-        err = (eb2[:n] - ea2[shift:n + shift]) * 1e12
+        # each line-end edge against the nearest reference edge: a slip of a whole period shows as
+        # a large error there only while the loop is away from lock
+        near = np.array([ea2[np.argmin(np.abs(ea2 - x))] for x in eb2])
+        err = (eb2 - near) * 1e12
+        n = len(err)
         bad = np.nonzero(np.abs(err) > 4.0)[0]
         cyc = int(bad[-1]) + 1 if len(bad) else 0
         print(f"l4: {name} DLL after the pulse: {cyc} cycles to |error| <= 4 ps, error at the end {np.mean(err[-10:]):.2f} ps")

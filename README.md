@@ -36,11 +36,34 @@ v = 8c + 7 − F = floor(t/LSB), t the event's time after the TZ edge; CODE = v 
 
 ## Results
 
-Schematic (no layout yet), typical corner (tt, 1.2 V, 27 °C) unless a row says otherwise. Each
-figure names the run that made it. CI runs every bench at all four corners and the mismatch
-samples; those figures are in CI's log and in build/signoff/konvernier/report.json.
+Typical corner (tt, 1.2 V, 27 °C), schematic. Runs: `signoff run signoff/konvernier.toml` before
+this submission (build/signoff/konvernier/, the same benches, corners and seeds as CI); the tt
+figures are also what `make lock-tt`, `make range-tt`, `make cp-tt`, `make cell-tt` and
+`make convert` print.
 
-RESULTS_TABLE
+| figure | tt | row (limit) | run |
+|---|---|---|---|
+| fast DLL lock from rail 0 / 1 | 45 / 75 cycles | fast_lock (≤ 100) | lock, tt |
+| slow DLL lock from rail 0 / 1 | 61 / 91 cycles | slow_lock (≤ 100) | lock, tt |
+| fast static phase error, rail 0 / 1 | +0.32 / +1.17 ps | fast_phase_error (±4 ps) | lock, tt |
+| slow static phase error, rail 0 / 1 | −1.32 / −0.31 ps | slow_phase_error (±4 ps) | lock, tt |
+| fast line delay at the rails / 1000 ps | 0.758 … 1.248 | fast_range_min/max (0.6 … 1.4) | range, tt |
+| slow line delay at the rails / 1125 ps | 0.689 … 1.178 | slow_range_min/max (0.6 … 1.4) | range, tt |
+| pump buffer phase margin | 76.2° | cp_buffer_stability (≥ 60°) | cp, tt |
+| code error, 12 events across a seam | 0.631 LSB | code_error_typical (≤ 1 LSB) | convert, tt |
+| fitted fine LSB | 14.90 ps | lsb_fit (13.28 … 17.97 ps) | convert, tt |
+| analog power, 1 GHz, 125 M events/s | 3.05 mW | analog_power (≤ 4 mW) | convert, tt |
+| one delay cell, energy a cycle | 30.2 fJ (0.030 mW) | goal ≤ 0.13 mW (plan) | cell, tt |
+| SEL settled before ARM | −74.3 ps (missed) | goal ≥ 100 ps (plan) | convert, tt |
+| model agreement, DNL, INL, rms error | not built yet | model rows | — |
+
+Other corners and the mismatch samples are printed by every CI run and listed, where missed,
+in signoff/pending. In short (same run): at ss_hot and ss_cold the lines are too slow even at
+full control current (fast delay at the fast rail 1.17 and 1.14 × 1000 ps), so neither DLL locks
+and no event is coded; at ff_cold both DLLs lock but take 110–141 cycles, the code error is 1.05
+LSB and the fitted LSB 13.0 ps; the pump buffer's phase margin is 52.6° at ff_cold. Under
+mismatch the static phase errors reach ±17 ps: the starving devices are 1–2 um², far below what
+matching needs (docs/review.md, second review case 3). Corners and mismatch are the next issue.
 
 ## Use
 
