@@ -53,8 +53,8 @@ figures are also what `make lock-tt`, `make range-tt`, `make cp-tt`, `make cell-
 | code error, 12 events across a seam | 0.631 LSB | code_error_typical (≤ 1 LSB) | convert, tt |
 | fitted fine LSB | 14.90 ps | lsb_fit (13.28 … 17.97 ps) | convert, tt |
 | analog power, 1 GHz, 125 M events/s | 3.05 mW | analog_power (≤ 4 mW) | convert, tt |
-| one delay cell, energy a cycle | 30.2 fJ (0.030 mW) | goal ≤ 0.13 mW (plan) | cell, tt |
-| SEL settled before ARM | −74.3 ps (missed) | goal ≥ 100 ps (plan) | convert, tt |
+| one delay cell, energy a cycle | 30.2 fJ (0.030 mW) | cell_power, the project's row (≤ 0.13 mW, the plan's) | cell, tt |
+| SEL settled before ARM | −74.3 ps (missed) | sel_margin, the project's row (≥ 100 ps, the plan's) | convert, tt |
 | model agreement, DNL, INL, rms error | not built yet | model rows | — |
 
 Other corners and the mismatch samples are printed by every CI run and listed, where missed,

@@ -86,14 +86,14 @@ sweep (≤ 0.5 LSB for 6 %), arbiter resolution near a threshold (≤ 0.1 LSB).
 
 | term | allocation | comes from | measured by |
 |---|---|---|---|
-| PFD UP/DN path skew and mask-path skew (AM against BM) | ≤ 0.3 ps | pfd, startup | pfd/startup block runs (0.00 ps and 0.14 ps at tt, helper runs); lock bench |
+| PFD UP/DN path skew and mask-path skew (AM against BM) | ≤ 0.3 ps | pfd, startup | pfd and startup block runs at tt with ideal inputs (0.00 ps and 0.14 ps); lock bench |
 | pump UP/DN mismatch × PFD reset time | ≤ 0.5 ps (3 % × 164 ps = 4.9 ps worst: see below) | charge_pump | cp bench updn_mismatch_pct |
 | dump-node error | ≤ 5 mV | cp_buffer | cp bench dump_error_mv |
 | tap-buffer load difference T0 against T8 (S8 against T9) | ≤ 0.3 ps | fast_line, konvernier (dummy loads) | lock bench |
 
 The PFD's reset pulse came out at 164 ps (the plan's target was 40 ps): both pump currents then
 run 164 ps a cycle in lock, so the pump's UP/DN mismatch must stay under 0.6 % (1 ps) rather than
-the plan's 3 %; the cp bench's first figure was 0.59 % at tt.
+the plan's 3 %; the cp bench gives 0.59 % at tt (17.8 % at ss_hot near 0.95 V: open).
 
 ## 8. Power (row 4 mW at typical)
 

@@ -128,3 +128,23 @@ smaller P switch (−8.7 ps): none. Fix: the pump drives its four switch gates f
 sized to their loads (4u/2u for the P switches, 1u/0.5u for the N switches): +1.6 to +2.8 ps over
 0.35-0.6 V (PFD and pump block run). And every tap now carries the same load (dummy output buffers
 on T1-T3, T5-T8, the sampler and mux gates on T8).
+
+### TZ is not the code's time origin (finding O5, open)
+Cause: TZ is the sampler's tap 0 through an output buffer (104 ps behind that tap), while the code
+counts from the cells' own edges, which lead their tap-buffer outputs by 62 ps, with R1's 19 ps on
+top: the code's zero lies ~14 LSB (~219 ps) before the TZ edge. Events placed around a TZ edge were
+coded 11 to 16 (review-o5, tt), and BORROW never set. Next: take TZ from a point whose delay matches
+the code's zero (or move the code's zero to TZ), then rerun review-o5 and the second review's
+case 1 test across the TZ edge.
+
+### review runs: conversions and the relock paired by index
+Cause: tools/review.py gave each EVENT edge the CAPTURE edges up to the next EVENT edge, so in the L2
+run the first conversion was put on the second EVENT; and L4 paired T8 with T0 by edge index across
+the restart, reading a 1000 ps slip. Fix: a CAPTURE belongs to the first EVENT edge after the
+previous CAPTURE; each line-end edge is taken against the nearest reference edge. Both runs were
+analysed again from their raw files (REVIEW_REUSE=1): L2 and L4 met.
+
+### bench figures cannot carry a [[goal]]
+Cause: signoff's goals judge the run's row figures (spec.ROW) only, so goals on cell.power_mw and
+convert.sel_margin_ps had no figure, and the cell bench, which no row used, was not run at all.
+Fix: the plan's two bounds are rows of the project's configuration (cell_power, sel_margin).

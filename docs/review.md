@@ -13,20 +13,20 @@ signoff/pending where it is a locked row), **open** (no run yet), **not built ye
 | finding | test or run that keeps it | status | run that showed it |
 |---|---|---|---|
 | O1 sampler offset sign | `make review-o1`: events swept across the 3→4 seam in 2 ps steps; prints δs (15.6 ± 10 ps) and the code steps. Every corner: next issue | held by design, run pending: the first conversion runs showed the finding again (the sampler, clocked by the START latch, saw the taps 81 ps late against the Vernier; docs/failures.md); the sampler is now clocked by R1's tap. review-o1 result: see the section below | convert, tt (first runs); review-o1 |
-| O2 dummies ahead of the first counted stage | convert bench: code_error_lsb ≤ 1 at tt; each event's v printed against floor(t/LSB) | met at tt: code error 0.47 LSB, the 12 codes monotonic with one common offset | convert, tt (signoff sim, commit COMMIT) |
-| O3 one start-up rule for both DLLs | lock bench, both rails, every corner (fast_lock, slow_lock rows); masks per instance (fast: reference only; slow: both) | met at tt: fast 45 / 75 cycles, slow 61 / 91 cycles from rails 0 / 1; other corners: CI | lock, tt (signoff sim, commit COMMIT) |
+| O2 dummies ahead of the first counted stage | convert bench: code_error_lsb ≤ 1 at tt; each event's v printed against floor(t/LSB) | met at tt: code error 0.63 LSB, the 12 codes monotonic (31 to 39) across one seam, with one common offset against t/LSB (see O5) | convert, tt (signoff run before this submission) |
+| O3 one start-up rule for both DLLs | lock bench, both rails, every corner (fast_lock, slow_lock rows); masks per instance (fast: reference only; slow: both) | met at tt: fast 45 / 75 cycles, slow 61 / 91 cycles from rails 0 / 1; other corners: CI | lock, tt (signoff run before this submission) |
 | O4 model's time origin | model_agreement row at every corner | not built yet (the model, a later issue) | — |
-| O5 period boundary is TZ's | `make review-o5`: events at TZ −2.5 … +2.5 LSB; codes 62, 63, 0, 1 and BORROW placing each event within 1.5 LSB of its time | see below | review-o5, tt |
-| L1 loop gain at a rail | range bench: fast/slow_lock_position and fast/slow_least_gain_ns_per_v (own figures); lock rows from both rails | in part at tt: the lock points lie at 0.51 (fast) and 0.36 (slow) of their delay ranges, inside the 15 % margin; the least gain is 0.13 (fast) and 0.15 (slow) ns/V near the top rail, under the plan's 0.5 ns/V; both DLLs lock from both rails | range, lock, tt (signoff sim, commit COMMIT) |
-| L2 EVENT qualification | `make review-l2`: a second EVENT 1.5 ns after the first, and a 6 ns EVENT: three conversions for four EVENT edges, the first code unchanged | see below | review-l2, tt |
-| L3 metastable sampler | `make review-l3`: EVENT at the sampler's balance point in 0.5 ps steps: every code valid, within 1 LSB of its neighbours | see below | review-l3, tt |
-| L4 short RSTN pulse | `make review-l4`: from rail 1, a 0.2 ns RSTN pulse after lock; both DLLs back within 4 ps in ≤ 100 cycles | see below | review-l4, tt |
-| L5 dump node at ss_cold | cp bench: dump_error_mv (≤ 5 mV) and updn_mismatch_pct (≤ 3 %) over 0.25–0.95 V, own figures at every corner | met at tt: 1.64 mV, 0.59 %; ss_cold: CI's run | cp, tt (signoff sim, commit COMMIT) |
-| B1 seam DNL | dnl, dnl_mismatch rows (model); lock bench prints e_f and e_s | e_f +0.32 / +1.17 ps, e_s −1.32 / −0.31 ps at tt (rails 0 / 1): inside the 4 ps row, at or just over the budget's 1 ps; DNL not built yet (model) | lock, tt (signoff sim, commit COMMIT) |
+| O5 period boundary is TZ's | `make review-o5`: events at TZ −2.5 … +2.5 LSB; codes 62, 63, 0, 1 and BORROW placing each event within 1.5 LSB of its time | missed at tt: the eight events around a TZ edge were coded 11 to 16, not 62, 63, 0, 1; the code's zero lies ~14 LSB (~219 ps) before the TZ edge, because TZ is tap 0 through an output buffer (104 ps behind the sampler's tap 0) while the code counts from the cells' edges (62 ps of tap buffer and R1's 19 ps before that tap). Codes were continuous and BORROW never set. On signoff/pending (tz_time_origin) | review-o5, tt |
+| L1 loop gain at a rail | range bench: fast/slow_lock_position and fast/slow_least_gain_ns_per_v (own figures); lock rows from both rails | in part at tt: the lock points lie at 0.51 (fast) and 0.36 (slow) of their delay ranges, inside the 15 % margin; the least gain is 0.13 (fast) and 0.15 (slow) ns/V near the top rail, under the plan's 0.5 ns/V; both DLLs lock from both rails | range, lock, tt (signoff run before this submission) |
+| L2 EVENT qualification | `make review-l2`: a second EVENT 1.5 ns after the first, and a 6 ns EVENT: three conversions for four EVENT edges, the first code unchanged | met at tt: 3 CAPTURE edges for 4 EVENT edges; the second EVENT had no conversion; the first, the 6 ns and a later EVENT at the same phase coded 32, 32, 33 | review-l2, tt |
+| L3 metastable sampler | `make review-l3`: EVENT at the sampler's balance point in 0.5 ps steps: every code valid and the 13 codes within 2 LSB | met at tt: 13 events over 6 ps all valid, coded 42 and 43 (the sweep was placed by TZ, so it sat near a fine-code threshold rather than on the coarse decision point; see O5) | review-l3, tt |
+| L4 short RSTN pulse | `make review-l4`: from rail 1, a 0.2 ns RSTN pulse after lock; both DLLs back within 4 ps in ≤ 100 cycles | met at tt: both DLLs within 4 ps 3 cycles after the restart, +1.15 ps (fast) and −0.39 ps (slow) at the end of the run. (The run's first analysis paired edges by index across the restart and read a 1000 ps slip; it now takes each line-end edge against the nearest reference edge) | review-l4, tt |
+| L5 dump node at ss_cold | cp bench: dump_error_mv (≤ 5 mV) and updn_mismatch_pct (≤ 3 %) over 0.25–0.95 V, own figures at every corner | met at tt: 1.64 mV, 0.59 %; ss_cold: CI's run | cp, tt (signoff run before this submission) |
+| B1 seam DNL | dnl, dnl_mismatch rows (model); lock bench prints e_f and e_s | e_f +0.32 / +1.17 ps, e_s −1.32 / −0.31 ps at tt (rails 0 / 1): inside the 4 ps row, at or just over the budget's 1 ps; DNL not built yet (model) | lock, tt (signoff run before this submission) |
 | B2 matching sizing | delay-cell mismatch run printing σ(delay)/delay | not built yet (next issue: corners and mismatch); first-cut starving devices are 1–2 um², far below the 80–100 um² that B2 asks (see case 3) | — |
-| B3 loop gain from I_cp and C_loop | lock rows, every corner, both rails; I_cp/C_loop = 50 uA / 0.25 pF = 200 V/us in dll | met at tt: fast ≤ 75 cycles (budget 45), slow ≤ 91 cycles (budget 70): inside the 100-cycle row, over the plan's budget from rail 1 | lock, tt (signoff sim, commit COMMIT) |
-| B4 sampler and decoder settle against ARM | convert bench: sel_margin_ps, ARM less the last SEL edge ([[goal]] ≥ 100 ps, the plan's 400 ps against ARM at 500 ps), sel_settle_ps and arm_after_start_ps | missed at tt: 52.9 ps of margin (SEL settled 524 ps after START, ARM at 573 ps; the sampler now starts one cell later, at R1's tap); on signoff/pending | convert, tt (signoff sim, commit COMMIT) |
-| B5 line power counted at half | cell bench: energy_fj, power_mw of one sized delay cell ([[goal]] ≤ 0.13 mW); analog_power row | met at tt: 30.2 fJ a cycle, 0.030 mW a cell; analog power 3.05 mW | cell, convert, tt (signoff sim, commit COMMIT) |
+| B3 loop gain from I_cp and C_loop | lock rows, every corner, both rails; I_cp/C_loop = 50 uA / 0.25 pF = 200 V/us in dll | met at tt: fast ≤ 75 cycles (budget 45), slow ≤ 91 cycles (budget 70): inside the 100-cycle row, over the plan's budget from rail 1 | lock, tt (signoff run before this submission) |
+| B4 sampler and decoder settle against ARM | convert bench: sel_margin_ps, ARM less the last SEL edge ([[goal]] ≥ 100 ps, the plan's 400 ps against ARM at 500 ps), sel_settle_ps and arm_after_start_ps | missed at tt: −74.3 ps (SEL last moved 648 ps after START, ARM at 572 ps, for the event nearest the sampler's decision point; the sampler now starts one cell later, at R1's tap); ff_cold 177 ps; the project's row sel_margin, on signoff/pending | convert, tt (signoff run before this submission) |
+| B5 line power counted at half | cell bench: energy_fj, power_mw of one sized delay cell (the project's row cell_power ≤ 0.13 mW); analog_power row | met at every corner: 0.024 to 0.038 mW a cell (30.2 fJ a cycle at tt); analog power 3.05 mW at tt | cell, convert, tt (signoff run before this submission) |
 
 ## Cases of the second review of the plan (issue 4)
 
