@@ -12,7 +12,7 @@ signoff/pending where it is a locked row), **open** (no run yet), **not built ye
 
 | finding | test or run that keeps it | status | run that showed it |
 |---|---|---|---|
-| O1 sampler offset sign | `make review-o1`: events swept across the 3→4 seam in 2 ps steps; prints δs (15.6 ± 10 ps) and the code steps. Every corner: next issue | held by design, run pending: the first conversion runs showed the finding again (the sampler, clocked by the START latch, saw the taps 81 ps late against the Vernier; docs/failures.md); the sampler is now clocked by R1's tap. review-o1 result: see the section below | convert, tt (first runs); review-o1 |
+| O1 sampler offset sign | `make review-o1`: 16 events in 2 ps steps across the seam between coarse segments 3 and 4; codes continuous across it, δs referred to the Vernier (15.6 ± 10 ps). Every corner: next issue | missed at tt, in part: the first conversion runs showed the finding again (the sampler, clocked by the START latch, saw the taps 81 ps late against the Vernier; docs/failures.md) and the sampler is now clocked by R1's tap. review-o1 then crossed the seam (c from 3 to 4 between t = 270.6 and 272.6 ps after TZ) with codes 31, 31 before it and 30, 30, 30, 31 after: the residue right after the seam reads 9 fine codes, one more than the tap spacing allows, a step of −1 LSB (DNL ≈ −1 LSB at that seam at tt). The run's own δs figure is wrong for a sampler clocked by R1 (it printed 80.6 ps against the wrong tap edge) and is not used. On signoff/pending (review_o1_delta_s) | convert, tt (first runs); review-o1, tt |
 | O2 dummies ahead of the first counted stage | convert bench: code_error_lsb ≤ 1 at tt; each event's v printed against floor(t/LSB) | met at tt: code error 0.63 LSB, the 12 codes monotonic (31 to 39) across one seam, with one common offset against t/LSB (see O5) | convert, tt (signoff run before this submission) |
 | O3 one start-up rule for both DLLs | lock bench, both rails, every corner (fast_lock, slow_lock rows); masks per instance (fast: reference only; slow: both) | met at tt: fast 45 / 75 cycles, slow 61 / 91 cycles from rails 0 / 1; other corners: CI | lock, tt (signoff run before this submission) |
 | O4 model's time origin | model_agreement row at every corner | not built yet (the model, a later issue) | — |
