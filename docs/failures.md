@@ -148,3 +148,10 @@ analysed again from their raw files (REVIEW_REUSE=1): L2 and L4 met.
 Cause: signoff's goals judge the run's row figures (spec.ROW) only, so goals on cell.power_mw and
 convert.sel_margin_ps had no figure, and the cell bench, which no row used, was not run at all.
 Fix: the plan's two bounds are rows of the project's configuration (cell_power, sel_margin).
+
+### the seam between coarse segments 3 and 4 steps back one code at tt (open)
+Cause (first reading): right after the seam the fine residue reads 9 codes, one more than the tap
+spacing of 8 fine LSBs allows, so the code goes 31, 31, then 30 (review-o1, tt). The fitted fine
+LSB is 14.9 ps at tt (convert), 5 % small: 125 ps of tap spacing is then 8.4 fine codes, and the
+sampler's δs referred to the Vernier adds to it. Next: measure δs with the sampler's new clock and
+close the fine LSB (the slow DLL's lock point and the Vernier cells against the DLL cells).
