@@ -10,7 +10,8 @@ control voltages reached (mean of the last 10 ns) and TZ's latency behind REF.
 Run B, conversion: the whole circuit again, VCF and VCS starting at the voltages run A reached;
 after 10 ns, 12 EVENT edges 8 ns apart, event k at 500 ps + (k - 5.5) * 0.75 LSB after the edge of
 the sampler's tap 0 (TZ less its lag behind that tap, measured in run A, less a nominal 50 ps of
-EVENT to START), so that the sweep crosses the seam between coarse segments 3 and 4 (codes 31 -> 32).
+EVENT to START), aimed at the seam between coarse segments 3 and 4. That centring is nominal: at tt
+the sweep crossed the seam between segments 4 and 5 (signoff/pending, convert_seam).
 At each CAPTURE rising edge SEL[7:0] and FT[9:0] are read and coded by the code equation; t is the
 EVENT crossing less the latest TZ rising edge before it.
 Figures: code_error_lsb, lsb_fit_ps (one common slope, an intercept for each coarse segment),

@@ -246,8 +246,9 @@ def run_l4():
         ea = edges.crossings(t, w["v(xdut.%s)" % a], TH)
         eb = edges.crossings(t, w["v(xdut.%s)" % b], TH)
         ea2, eb2 = ea[ea > 111e-9], eb[eb > 111e-9]
-        # each line-end edge against the nearest reference edge: a slip of a whole period shows as
-        # a large error there only while the loop is away from lock
+        # each line-end edge against the nearest reference edge. This pairing cannot see a lock one
+        # whole period off; none can occur, as each line's delay is bounded to 0.6-1.4 periods
+        # (range bench: 0.758-1.248 fast, 0.689-1.178 slow at tt)
         near = np.array([ea2[np.argmin(np.abs(ea2 - x))] for x in eb2])
         err = (eb2 - near) * 1e12
         n = len(err)

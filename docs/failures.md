@@ -155,3 +155,12 @@ spacing of 8 fine LSBs allows, so the code goes 31, 31, then 30 (review-o1, tt).
 LSB is 14.9 ps at tt (convert), 5 % small: 125 ps of tap spacing is then 8.4 fine codes, and the
 sampler's δs referred to the Vernier adds to it. Next: measure δs with the sampler's new clock and
 close the fine LSB (the slow DLL's lock point and the Vernier cells against the DLL cells).
+
+### corners and mismatch of the first cut (open; the next issue)
+Cause: the starving current comes from a fixed IBIAS share and a VCTRL transconductor, and does not
+track VDD or VT; the cell's unstarved delay moves with the corner. At ss_hot and ss_cold the lines
+are too slow even at full current (fast line 1.17 and 1.14 periods at the fast rail) and neither DLL
+locks; at ff_cold the range runs below 0.6 (0.525 fast, 0.476 slow) and lock takes 110-141 cycles;
+the pump buffer has 52.6° at ff_cold; under mismatch the static phase errors reach 17 ps, since the
+starving devices are 1-2 um² (signoff run before this submission; every miss on signoff/pending).
+Next: a current range that tracks VDD and VT, matching carried as the second review's case 3 asks.

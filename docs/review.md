@@ -20,7 +20,7 @@ signoff/pending where it is a locked row), **open** (no run yet), **not built ye
 | L1 loop gain at a rail | range bench: fast/slow_lock_position and fast/slow_least_gain_ns_per_v (own figures); lock rows from both rails | in part at tt: the lock points lie at 0.51 (fast) and 0.36 (slow) of their delay ranges, inside the 15 % margin; the least gain is 0.13 (fast) and 0.15 (slow) ns/V near the top rail, under the plan's 0.5 ns/V; both DLLs lock from both rails | range, lock, tt (signoff run before this submission) |
 | L2 EVENT qualification | `make review-l2`: a second EVENT 1.5 ns after the first, and a 6 ns EVENT: three conversions for four EVENT edges, the first code unchanged | met at tt: 3 CAPTURE edges for 4 EVENT edges; the second EVENT had no conversion; the first, the 6 ns and a later EVENT at the same phase coded 32, 32, 33 | review-l2, tt |
 | L3 metastable sampler | `make review-l3`: EVENT at the sampler's balance point in 0.5 ps steps: every code valid and the 13 codes within 2 LSB | met at tt: 13 events over 6 ps all valid, coded 42 and 43 (the sweep was placed by TZ, so it sat near a fine-code threshold rather than on the coarse decision point; see O5) | review-l3, tt |
-| L4 short RSTN pulse | `make review-l4`: from rail 1, a 0.2 ns RSTN pulse after lock; both DLLs back within 4 ps in ≤ 100 cycles | met at tt: both DLLs within 4 ps 3 cycles after the restart, +1.15 ps (fast) and −0.39 ps (slow) at the end of the run. (The run's first analysis paired edges by index across the restart and read a 1000 ps slip; it now takes each line-end edge against the nearest reference edge) | review-l4, tt |
+| L4 short RSTN pulse | `make review-l4`: from rail 1, a 0.2 ns RSTN pulse after lock; both DLLs back within 4 ps in ≤ 100 cycles | met at tt: both DLLs within 4 ps 3 cycles after the restart, +1.15 ps (fast) and −0.39 ps (slow) at the end of the run. (The run's first analysis paired edges by index across the restart and read a 1000 ps slip; it now takes each line-end edge against the nearest reference edge, which cannot see a whole-period slip; none can occur inside the bounded delay range, 0.758-1.248 periods at tt by the range bench) | review-l4, tt |
 | L5 dump node at ss_cold | cp bench: dump_error_mv (≤ 5 mV) and updn_mismatch_pct (≤ 3 %) over 0.25–0.95 V, own figures at every corner | met at tt: 1.64 mV, 0.59 %; ss_cold: CI's run | cp, tt (signoff run before this submission) |
 | B1 seam DNL | dnl, dnl_mismatch rows (model); lock bench prints e_f and e_s | e_f +0.32 / +1.17 ps, e_s −1.32 / −0.31 ps at tt (rails 0 / 1): inside the 4 ps row, at or just over the budget's 1 ps; DNL not built yet (model) | lock, tt (signoff run before this submission) |
 | B2 matching sizing | delay-cell mismatch run printing σ(delay)/delay | not built yet (next issue: corners and mismatch); first-cut starving devices are 1–2 um², far below the 80–100 um² that B2 asks (see case 3) | — |
