@@ -9,8 +9,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := delay_cell delay_bias bias_mirror pfd startup charge_pump cp_buffer tap_sampler \
-         phase_select start_latch sequencer arbiter out_buffer
+CELLS := delay_cell delay_bias bias_mirror pfd startup charge_pump cp_buffer arbiter out_buffer \
+         gate_inv gate_nand2 gate_nand2s gate_nand3 gate_nor2 gate_nor2s gate_latch gate_saflop
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/konvernier.toml

@@ -107,7 +107,7 @@ def main():
         if not c.err:
             codes.append(c.v)
             tps.append(tk)
-            segs.append((sel.index(1) - 6) % 8)
+            segs.append((sel.index(1) - 7) % 8)
     print("\n".join(rows))
     # finding B4: the select lines settled against ARM, each event: START rising to the last SEL edge
     # (sel_settle_ps), and ARM less that edge (sel_margin_ps; the plan: settled 400 ps after t0, ARM at 500)

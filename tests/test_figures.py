@@ -45,7 +45,7 @@ def test_code_equation_is_floor_of_t(t_ps):
     f = math.floor(r / lsb)
     ft = [1] * f + [0] * (10 - f)
     sel = [0] * 8
-    sel[(c + 6) % 8] = 1
+    sel[(c + 7) % 8] = 1
     got = code.code_equation(sel, ft)
     assert got.err == 0
     assert got.v == math.floor(t_ps / lsb)
@@ -53,7 +53,7 @@ def test_code_equation_is_floor_of_t(t_ps):
 
 def test_code_equation_borrow_and_err():
     sel = [0] * 8
-    sel[6] = 1                      # c = 0
+    sel[7] = 1                      # c = 0 (j = c + 7)
     assert code.code_equation(sel, [1] * 9 + [0]).v == -2
     assert code.code_equation(sel, [1] * 9 + [0]).borrow == 1
     assert code.code_equation(sel, [1] * 9 + [0]).code == 62

@@ -151,7 +151,7 @@ def run_o1():
             print(f"o1: event at {(te - tzb) * 1e12:.2f} ps gave no valid code")
             continue
         print("o1: " + line(te, tzb, c, sel, ft))
-        segs.append((sel.index(1) - 6) % 8)
+        segs.append((sel.index(1) - 7) % 8)
         starts.append(ts)
     flips = [k for k in range(1, len(segs)) if segs[k] != segs[k - 1]]
     ok = not bad and len(flips) == 1

@@ -4,154 +4,212 @@ K {}
 V {}
 S {}
 E {}
-T {delay_bias: VCTRL -> starving current I = I0 + In(VCTRL) - Ip(VCTRL) -> VBN, VBP.} -400 -200 0 0 0.3 0.3 {}
-T {In rises above the N threshold, Ip falls to zero below VDD-|VTP|: together the} -400 -175 0 0 0.3 0.3 {}
-T {current has gain over the whole control swing (no flat end). SLOW=1 adds a ninth} -400 -150 0 0 0.3 0.3 {}
-T {unit to the VBN diode, scaling every cell current by 8/9 = 125/140.625.} -400 -125 0 0 0.3 0.3 {}
-C {ipin.sym} -400 40 0 0 {name=p1 lab=VCTRL}
-C {ipin.sym} -400 70 0 0 {name=p2 lab=IB}
-C {ipin.sym} -400 100 0 0 {name=p3 lab=SLOW}
-C {opin.sym} -400 130 0 0 {name=p4 lab=VBN}
-C {opin.sym} -400 160 0 0 {name=p5 lab=VBP}
-C {iopin.sym} -400 190 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -400 220 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 60 0 0 {name=MPR l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 90 0 0 {name=l1 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 180 60 0 1 {name=l2 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 220 30 0 0 {name=l3 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 60 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {2u/1u: diode for the 15 uA I0 reference sunk at IB by the bias mirror; long L for matching} 260 -15 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 60 0 0 {name=MP0A l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 640 90 0 0 {name=l5 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 600 60 0 1 {name=l6 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 640 30 0 0 {name=l7 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 640 60 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {2u/1u x3 (separate instances: I0 = 3 x IB share)} 680 -15 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 60 0 0 {name=MP0B l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 90 0 0 {name=l9 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1020 60 0 1 {name=l10 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 1060 30 0 0 {name=l11 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1060 60 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {as XMP0A} 1100 -15 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 60 0 0 {name=MP0C l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 90 0 0 {name=l13 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1440 60 0 1 {name=l14 sig_type=std_logic lab=IB}
-C {lab_pin.sym} 1480 30 0 0 {name=l15 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1480 60 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {as XMP0A} 1520 -15 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 260 0 0 {name=MNC l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 230 0 0 {name=l17 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 180 260 0 1 {name=l18 sig_type=std_logic lab=VCTRL}
-C {lab_pin.sym} 220 290 0 0 {name=l19 sig_type=std_logic lab=NS}
-C {lab_pin.sym} 220 260 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {1u/1u: N transconductor, gate VCTRL; near square law so the cell delay, ~1/I, falls near-linearly in VCTRL} 260 185 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 620 260 0 0 {name=RN w=0.5e-6 l=2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 620 230 0 0 {name=l21 sig_type=std_logic lab=NS}
-C {lab_pin.sym} 620 290 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {RN ~1.2 kOhm: light degeneration, keeps In from running away at the top rail} 680 185 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MPND l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 290 0 0 {name=l23 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 1020 260 0 1 {name=l24 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 1060 230 0 0 {name=l25 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1060 260 0 0 {name=l26 sig_type=std_logic lab=VDD}
-T {16u/0.5u: P diode that takes In and mirrors it 1:1 into VBN; wide so XMNC keeps headroom at the top rail} 1100 185 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 260 0 0 {name=MPNM l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 290 0 0 {name=l27 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1440 260 0 1 {name=l28 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 1480 230 0 0 {name=l29 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1480 260 0 0 {name=l30 sig_type=std_logic lab=VDD}
-T {as XMPND, mirror output} 1520 185 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 460 0 0 {name=MPC l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 490 0 0 {name=l31 sig_type=std_logic lab=PA}
-C {lab_pin.sym} 180 460 0 1 {name=l32 sig_type=std_logic lab=VCTRL}
-C {lab_pin.sym} 220 430 0 0 {name=l33 sig_type=std_logic lab=PS}
-C {lab_pin.sym} 220 460 0 0 {name=l34 sig_type=std_logic lab=VDD}
-T {1u/2u: weak P transconductor, gate VCTRL: Ip ~13 uA at VCTRL=0, zero above ~0.8 V; gives gain at the bottom rail} 260 385 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 620 460 0 0 {name=RP w=0.5e-6 l=1e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 620 430 0 0 {name=l35 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 490 0 0 {name=l36 sig_type=std_logic lab=PS}
-T {RP ~0.8 kOhm: light degeneration of XMPC} 680 385 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 460 0 0 {name=MNPD l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 430 0 0 {name=l37 sig_type=std_logic lab=PA}
-C {lab_pin.sym} 1020 460 0 1 {name=l38 sig_type=std_logic lab=PA}
-C {lab_pin.sym} 1060 490 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 460 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {2u/0.5u: N diode that takes Ip and mirrors it 1:1 out of VBN} 1100 385 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 460 0 0 {name=MNPM l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 430 0 0 {name=l41 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1440 460 0 1 {name=l42 sig_type=std_logic lab=PA}
-C {lab_pin.sym} 1480 490 0 0 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1480 460 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {as XMNPD, mirror output} 1520 385 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 660 0 0 {name=MND1 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 630 0 0 {name=l45 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 180 660 0 1 {name=l46 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 220 690 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 660 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {VBN diode: 8 units of 0.5u/0.26u = one cell's 4u/0.26u starving device (1:1)} 260 585 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 660 0 0 {name=MND2 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 630 0 0 {name=l49 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 600 660 0 1 {name=l50 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 640 690 0 0 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 640 660 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {unit 2} 680 585 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 660 0 0 {name=MND3 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 630 0 0 {name=l53 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1020 660 0 1 {name=l54 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1060 690 0 0 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 660 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {unit 3} 1100 585 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 660 0 0 {name=MND4 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 630 0 0 {name=l57 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1440 660 0 1 {name=l58 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1480 690 0 0 {name=l59 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1480 660 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {unit 4} 1520 585 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 860 0 0 {name=MND5 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 830 0 0 {name=l61 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 180 860 0 1 {name=l62 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 220 890 0 0 {name=l63 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 860 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {unit 5} 260 785 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 860 0 0 {name=MND6 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 830 0 0 {name=l65 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 600 860 0 1 {name=l66 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 640 890 0 0 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 640 860 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {unit 6} 680 785 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 860 0 0 {name=MND7 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 830 0 0 {name=l69 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1020 860 0 1 {name=l70 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1060 890 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 860 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {unit 7} 1100 785 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 860 0 0 {name=MND8 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 830 0 0 {name=l73 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1440 860 0 1 {name=l74 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1480 890 0 0 {name=l75 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1480 860 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {unit 8} 1520 785 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1060 0 0 {name=MND9 l=0.26u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1030 0 0 {name=l77 sig_type=std_logic lab=ND9}
-C {lab_pin.sym} 180 1060 0 1 {name=l78 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 220 1090 0 0 {name=l79 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 1060 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {ninth unit, switched in by SLOW: the slow line's currents are 8/9 of the fast line's} 260 985 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 1060 0 0 {name=MSW l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 640 1030 0 0 {name=l81 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 600 1060 0 1 {name=l82 sig_type=std_logic lab=SLOW}
-C {lab_pin.sym} 640 1090 0 0 {name=l83 sig_type=std_logic lab=ND9}
-C {lab_pin.sym} 640 1060 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {2u/0.13u: switch for the ninth unit, on-resistance far below the diode's 1/gm} 680 985 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1060 0 0 {name=MNB l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1030 0 0 {name=l85 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1020 1060 0 1 {name=l86 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1060 1090 0 0 {name=l87 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1060 1060 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {4u/0.26u: copy of one cell's N starving device; its current feeds the VBP diode} 1100 985 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 1060 0 0 {name=MPB l=0.26u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 1090 0 0 {name=l89 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1440 1060 0 1 {name=l90 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1480 1030 0 0 {name=l91 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1480 1060 0 0 {name=l92 sig_type=std_logic lab=VDD}
-T {8u/0.26u: VBP diode = one cell's P starving device, so P and N currents match} 1520 985 0 0 0.18 0.18 {}
+T {delay_bias: VCTRL -> VBN, VBP. The N diode's current is a share of the reference current IB, I_ref x (1 + 0.6 s_p + 0.6 s_n):} -260 -640 0 0 0.2 0.2 {}
+T {a fixed share plus two differential pairs that each steer 0.6 I_ref, the P pair over the lower half of the control swing} -260 -615 0 0 0.2 0.2 {}
+T {(VCTRL against VREFL = 0.3 VDD), the N pair over the upper half (against VREFH = 0.62 VDD). At either rail every pair is} -260 -590 0 0 0.2 0.2 {}
+T {fully steered, so the line's delay range is a fixed current ratio (2.2) at every corner (R2). VBP is a P diode carrying} -260 -565 0 0 0.2 0.2 {}
+T {a copy of the N diode's current; both diodes are a half of the cell's starving sources (2u fingers), so the cell runs at 2x.} -260 -540 0 0 0.2 0.2 {}
+C {ipin.sym} -260 -250 0 0 {name=p_IB lab=IB}
+C {ipin.sym} -260 20 0 0 {name=p_VCTRL lab=VCTRL}
+C {opin.sym} 1700 -160 0 0 {name=p_VBN lab=VBN}
+C {opin.sym} 1700 -230 0 0 {name=p_VBP lab=VBP}
+C {opin.sym} 1700 150 0 0 {name=p_VBNV lab=VBNV}
+C {opin.sym} 1700 290 0 0 {name=p_VBPV lab=VBPV}
+C {iopin.sym} -260 -420 0 1 {name=p_VDD lab=VDD}
+C {iopin.sym} -260 420 0 1 {name=p_VSS lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPR l=1u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {5u/1u ng=5: reference diode, I_ref in 5 fingers} 45 -310 0 0 0.12 0.12 {}
+N 20 -330 20 -420 {lab=VDD}
+N 20 -300 45 -300 {lab=VDD}
+N 45 -300 45 -420 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -300 0 0 {name=MPA l=1u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {5u/1u ng=5: fixed share, 1 x I_ref} 205 -310 0 0 0.12 0.12 {}
+N 180 -330 180 -420 {lab=VDD}
+N 180 -300 205 -300 {lab=VDD}
+N 205 -300 205 -420 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -300 0 0 {name=MPT l=1u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3u/1u: P pair tail, 0.6 I_ref} 365 -310 0 0 0.12 0.12 {}
+N 340 -330 340 -420 {lab=VDD}
+N 340 -300 365 -300 {lab=VDD}
+N 365 -300 365 -420 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -300 0 0 {name=MPN l=1u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3u/1u: N pair tail copy, 0.6 I_ref} 605 -310 0 0 0.12 0.12 {}
+N 580 -330 580 -420 {lab=VDD}
+N 580 -300 605 -300 {lab=VDD}
+N 605 -300 605 -420 {lab=VDD}
+N 20 -270 20 -250 {lab=IB}
+N -260 -250 -40 -250 {lab=IB}
+N -40 -250 20 -250 {lab=IB}
+N -20 -300 -40 -300 {lab=IB}
+N -40 -300 -40 -360 {lab=IB}
+N -40 -360 -40 -250 {lab=IB}
+N 140 -300 140 -360 {lab=IB}
+N 300 -300 300 -360 {lab=IB}
+N 540 -300 540 -360 {lab=IB}
+N -40 -360 140 -360 {lab=IB}
+N 140 -360 300 -360 {lab=IB}
+N 300 -360 540 -360 {lab=IB}
+C {lab_pin.sym} 180 -270 0 0 {name=l1 sig_type=std_logic lab=VBN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -80 0 0 {name=M1P l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {8u/0.5u ng=4: P pair, VCTRL side; moderate inversion for a +-0.2 V span} -200 -40 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -80 0 1 {name=M2P l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as M1P, VREFL side: its current goes to VBN} 430 -40 0 0 0.12 0.12 {}
+N 340 -270 340 -160 {lab=TP}
+N 280 -160 340 -160 {lab=TP}
+N 340 -160 380 -160 {lab=TP}
+N 280 -160 280 -110 {lab=TP}
+N 380 -160 380 -110 {lab=TP}
+N 280 -80 305 -80 {lab=TP}
+N 305 -80 305 -160 {lab=TP}
+N 380 -80 355 -80 {lab=TP}
+N 355 -80 355 -160 {lab=TP}
+N 280 -160 305 -160 {lab=TP}
+N 355 -160 380 -160 {lab=TP}
+N 240 -80 200 20 {lab=VCTRL}
+N -260 20 200 20 {lab=VCTRL}
+N 280 -50 280 420 {lab=VSS}
+C {lab_pin.sym} 420 -80 0 0 {name=l2 sig_type=std_logic lab=VREFL}
+C {lab_pin.sym} 380 -40 0 0 {name=l3 sig_type=std_logic lab=VBN}
+N 380 -50 380 -40 {lab=VBN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 300 0 0 {name=MND l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u/2u ng=2: N diode for the N pair's tail} 585 340 0 0 0.12 0.12 {}
+N 560 330 560 420 {lab=VSS}
+N 560 300 585 300 {lab=VSS}
+N 585 300 585 420 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 300 0 0 {name=MNT l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u/2u ng=2: N pair tail, 0.6 I_ref} 805 340 0 0 0.12 0.12 {}
+N 780 330 780 420 {lab=VSS}
+N 780 300 805 300 {lab=VSS}
+N 805 300 805 420 {lab=VSS}
+N 580 -270 580 200 {lab=ND}
+N 580 200 560 200 {lab=ND}
+N 560 200 560 270 {lab=ND}
+N 560 270 560 200 {}
+N 520 300 520 360 {lab=ND}
+N 520 360 740 360 {lab=ND}
+N 740 300 740 360 {lab=ND}
+N 560 200 500 200 {lab=ND}
+N 500 200 500 360 {lab=ND}
+N 500 360 520 360 {lab=ND}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=M1N l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4u/0.5u ng=2: N pair, VCTRL side: its current goes to VBN through MPA1/MPA2} 560 60 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 100 0 1 {name=M2N l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as M1N, VREFH side (to VDD)} 870 140 0 0 0.12 0.12 {}
+N 780 270 780 170 {lab=TN}
+N 720 170 780 170 {lab=TN}
+N 780 170 820 170 {lab=TN}
+N 720 170 720 130 {lab=TN}
+N 820 170 820 130 {lab=TN}
+N 720 100 745 100 {lab=VSS}
+C {lab_pin.sym} 745 100 0 0 {name=l4 sig_type=std_logic lab=VSS}
+N 820 100 795 100 {lab=VSS}
+N 795 100 795 130 {lab=VSS}
+C {lab_pin.sym} 795 130 0 0 {name=l5 sig_type=std_logic lab=VSS}
+N 680 100 640 100 {lab=VCTRL}
+N 640 100 640 20 {lab=VCTRL}
+N 200 20 640 20 {lab=VCTRL}
+C {lab_pin.sym} 860 100 0 0 {name=l6 sig_type=std_logic lab=VREFH}
+N 820 70 820 30 {lab=VDD}
+C {lab_pin.sym} 820 30 0 0 {name=l7 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 -300 0 0 {name=MPA1 l=1u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4u/1u: P diode of the N pair's output} 1005 -310 0 0 0.12 0.12 {}
+N 980 -330 980 -420 {lab=VDD}
+N 980 -300 1005 -300 {lab=VDD}
+N 1005 -300 1005 -420 {lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 -300 0 0 {name=MPA2 l=1u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4u/1u: its copy into VBN} 1165 -310 0 0 0.12 0.12 {}
+N 1140 -330 1140 -420 {lab=VDD}
+N 1140 -300 1165 -300 {lab=VDD}
+N 1165 -300 1165 -420 {lab=VDD}
+N 720 70 720 -200 {lab=PA}
+N 720 -200 980 -200 {lab=PA}
+N 980 -270 980 -200 {lab=PA}
+N 940 -300 940 -360 {lab=PA}
+N 1100 -300 1100 -360 {lab=PA}
+N 940 -360 1100 -360 {lab=PA}
+N 980 -200 1010 -200 {lab=PA}
+N 1010 -200 1010 -360 {lab=PA}
+N 1010 -360 1100 -360 {lab=PA}
+C {lab_pin.sym} 1140 -270 0 0 {name=l8 sig_type=std_logic lab=VBN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 300 0 0 {name=MDN l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u/0.26u: VBN diode, one 2u finger of the cell's N source} 1165 340 0 0 0.12 0.12 {}
+N 1140 330 1140 420 {lab=VSS}
+N 1140 300 1165 300 {lab=VSS}
+N 1165 300 1165 420 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 300 0 0 {name=MCN l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2u/0.26u: copy of MDN into the VBP diode} 1325 340 0 0 0.12 0.12 {}
+N 1300 330 1300 420 {lab=VSS}
+N 1300 300 1325 300 {lab=VSS}
+N 1325 300 1325 420 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -300 0 0 {name=MDP l=0.26u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4u/0.26u ng=2: VBP diode, two 2u fingers of the cell's P source} 1325 -310 0 0 0.12 0.12 {}
+N 1300 -330 1300 -420 {lab=VDD}
+N 1300 -300 1325 -300 {lab=VDD}
+N 1325 -300 1325 -420 {lab=VDD}
+N 1140 270 1140 200 {lab=VBN}
+N 1140 200 1080 200 {lab=VBN}
+N 1080 200 1080 300 {lab=VBN}
+N 1080 300 1100 300 {lab=VBN}
+N 1260 300 1240 360 {lab=VBN}
+N 1240 360 1080 360 {lab=VBN}
+N 1080 360 1080 300 {lab=VBN}
+N 1140 200 1140 -160 {lab=VBN}
+N 1140 -160 1580 -160 {lab=VBN}
+N 1580 -160 1700 -160 {lab=VBN}
+C {lab_pin.sym} 1140 -100 0 0 {name=l9 sig_type=std_logic lab=VBN}
+N 1300 270 1300 -230 {lab=VBP}
+N 1300 -270 1300 -230 {lab=VBP}
+N 1260 -300 1240 -300 {lab=VBP}
+N 1240 -300 1240 -230 {lab=VBP}
+N 1240 -230 1300 -230 {lab=VBP}
+N 1300 -230 1640 -230 {lab=VBP}
+N 1640 -230 1700 -230 {lab=VBP}
+C {sg13g2_pr/rhigh.sym} 1440 -100 0 0 {name=R1 w=0.5u l=38u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {0.5u/38u rhigh: VREFH = 0.62 VDD} 1470 -110 0 0 0.12 0.12 {}
+C {sg13g2_pr/rhigh.sym} 1440 40 0 0 {name=R2 w=0.5u l=32u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {0.5u/32u: VREFL = 0.30 VDD} 1470 30 0 0 0.12 0.12 {}
+C {sg13g2_pr/rhigh.sym} 1440 180 0 0 {name=R3 w=0.5u l=30u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {0.5u/30u; ~9 uA through the three} 1470 170 0 0 0.12 0.12 {}
+N 1440 -130 1440 -420 {lab=VDD}
+N 1440 -70 1440 10 {lab=VREFH}
+N 1440 70 1440 150 {lab=VREFL}
+N 1440 210 1440 420 {lab=VSS}
+C {lab_pin.sym} 1440 -50 0 0 {name=l10 sig_type=std_logic lab=VREFH}
+C {lab_pin.sym} 1440 90 0 0 {name=l11 sig_type=std_logic lab=VREFL}
+N -260 -420 20 -420 {lab=VDD}
+N 20 -420 45 -420 {lab=VDD}
+N 45 -420 180 -420 {lab=VDD}
+N 180 -420 205 -420 {lab=VDD}
+N 205 -420 340 -420 {lab=VDD}
+N 340 -420 365 -420 {lab=VDD}
+N 365 -420 580 -420 {lab=VDD}
+N 580 -420 605 -420 {lab=VDD}
+N 605 -420 980 -420 {lab=VDD}
+N 980 -420 1005 -420 {lab=VDD}
+N 1005 -420 1140 -420 {lab=VDD}
+N 1140 -420 1165 -420 {lab=VDD}
+N 1165 -420 1300 -420 {lab=VDD}
+N 1300 -420 1325 -420 {lab=VDD}
+N 1325 -420 1440 -420 {lab=VDD}
+N -260 420 280 420 {lab=VSS}
+N 280 420 560 420 {lab=VSS}
+N 560 420 585 420 {lab=VSS}
+N 585 420 780 420 {lab=VSS}
+N 780 420 805 420 {lab=VSS}
+N 805 420 1140 420 {lab=VSS}
+N 1140 420 1165 420 {lab=VSS}
+N 1165 420 1300 420 {lab=VSS}
+N 1300 420 1325 420 {lab=VSS}
+N 1325 420 1440 420 {lab=VSS}
+C {sg13g2_pr/rhigh.sym} 1580 60 0 0 {name=RFN w=0.5u l=37u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {0.5u/37u rhigh, ~100 kOhm: VBN to VBNV; with the Vernier's ~3 pF of gates, 0.3 us} 1610 50 0 0 0.12 0.12 {}
+C {sg13g2_pr/rhigh.sym} 1640 200 0 0 {name=RFP w=0.5u l=37u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {as RFN: VBP to VBPV} 1670 190 0 0 0.12 0.12 {}
+N 1580 -160 1580 30 {lab=VBN}
+N 1580 90 1580 150 {lab=VBNV}
+N 1580 150 1700 150 {lab=VBNV}
+N 1640 -230 1640 170 {lab=VBP}
+N 1640 170 1640 170 {lab=VBP}
+N 1640 230 1640 290 {lab=VBPV}
+N 1640 290 1700 290 {lab=VBPV}
+T {RFN, RFP: the Vernier's and the event path's cells switch at the event rate and sit on these copies.} 1160 480 0 0 0.15 0.15 {}

@@ -1,6 +1,6 @@
 """The code equation (konvernier architecture, section 4), one function for benches, model and logic.
 
-F = number of ones in FT after bubble correction; c = (j - 6) mod 8 with j the tap that SEL
+F = number of ones in FT after bubble correction; c = (j - 7) mod 8 with j the tap that SEL
 names; v = 8*c + 7 - F = floor(t/LSB) with t the event's time after the TZ edge;
 CODE = v mod 64; BORROW = (v < 0). ERR: SEL not one-hot, or F = 10 (STOP late or missing).
 """
@@ -39,7 +39,7 @@ def code_equation(sel, ft):
     ones = [j for j, b in enumerate(sel) if b]
     if len(ones) != 1 or f == N_FINE:
         return Code(code=0, borrow=0, err=1, v=0)
-    c = (ones[0] - 6) % N_TAPS
+    c = (ones[0] - 7) % N_TAPS
     v = 8 * c + 7 - f
     return Code(code=v % 64, borrow=int(v < 0), err=0, v=v)
 

@@ -14,9 +14,10 @@ import subprocess
 
 from . import raw
 
-LEVELS = ["konvernier", "dll", "fast_line", "slow_line", "event_path", "vernier_stage", "vernier_line"]
-LEAVES = ["delay_cell", "delay_bias", "bias_mirror", "pfd", "startup", "charge_pump", "cp_buffer",
-          "tap_sampler", "phase_select", "start_latch", "sequencer", "arbiter", "out_buffer"]
+LEVELS = ["konvernier", "dll", "fast_line", "slow_line", "start_latch", "tap_sampler", "phase_select", "sequencer",
+          "event_path", "vernier_stage", "vernier_line"]
+LEAVES = ["delay_cell", "delay_bias", "bias_mirror", "pfd", "startup", "charge_pump", "cp_buffer", "arbiter",
+          "out_buffer", "gate_inv", "gate_nand2", "gate_nand2s", "gate_nand3", "gate_nor2", "gate_nor2s", "gate_latch"]
 SEL = ["sel%d" % k for k in range(8)]
 FT = ["ft%d" % k for k in range(10)]
 CT = ["ct%d" % k for k in range(8)]
