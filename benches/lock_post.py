@@ -27,13 +27,13 @@ def lock_cycles(err_ps):
 
 def main():
     d = os.environ.get("SIGNOFF_DIR", ".")
-    w = raw.read(os.path.join(d, "lock.raw"), ["v(xdut.t0)", "v(xdut.t8)", "v(xdut.t9)", "v(xdut.s8)", "v(vcf)", "v(vcs)"])
+    w = raw.read(os.path.join(d, "lock.raw"), ["v(t0)", "v(t8)", "v(t9)", "v(s8)", "v(vcf)", "v(vcs)"])
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     t = w["time"]
     th = vdd / 2
     # edges before the line gate opens (5 ns) are the start-up's, not reference cycles
     first = 5e-9
-    t0, t8, t9, s8 = (e[e > first] for e in (edges.crossings(t, w["v(xdut.%s)" % n], th) for n in ("t0", "t8", "t9", "s8")))
+    t0, t8, t9, s8 = (e[e > first] for e in (edges.crossings(t, w["v(%s)" % n], th) for n in ("t0", "t8", "t9", "s8")))
     if min(len(t0), len(t8), len(t9), len(s8)) < 40:
         print("lock_post: fewer than 40 edges on a tap; the lines did not run", file=sys.stderr)
         return 1
