@@ -2,12 +2,13 @@ cell: the DLL cell and the Vernier cell: delay at both control rails, scatter of
 * The fast DLL's bias (bias_mirror -> delay_bias) drives, on VBN/VBP, a line of twelve DLL cells
 * (a splitter, a start cell, cells 1..10, a dummy), each tap loaded as a line tap is (a 0.5u/1u gate
 * for the sampler's or mux's input, an output buffer, 4 fF of wire: estimates as in the range bench);
-* and, on the 100 kOhm copies VBNV/VBPV, a line of twelve Vernier cells (four delay_cell units in
-* parallel each, as in vernier_stage), each joined tap loaded by an arbiter input.
+* and, on the 10 kOhm copies VBNV/VBPV, a line of twelve Vernier cells (four delay_cell units in
+* parallel each, as in vernier_stage), each joined tap loaded by an arbiter input, driven as it
+* runs: an edge pair every 8 ns (the event rate), rising at 2, 10 and 18 ns.
 * Cell 5 of the DLL line has its own supply: its charge per cycle at 1 GHz is the cell's energy.
 * Three runs, each from its own operating point: VCTRL at 0 (run 0), at VDD (run 1), and at 0.4 VDD,
 * near the typical lock point, with a 20 mV step at 12 ns for the bias nodes' settling (run 2). Cells'
-* edges go to cell_0.raw .. cell_2.raw; benches/cell_post.py prints
+* edges go to cellraw_0 .. cellraw_2; benches/cell_post.py prints
 * each cell's delay at both rails, the scatter of cells 3..10 per edge, delta (the Vernier cell
 * against the DLL cell), the energy per cycle and the bias settling time.
 vdd vdd 0 {vdd}
@@ -74,7 +75,8 @@ xgd11 dt11 gd11 vdd 0 gate_inv wn=0.5u wp=1u
 xod11 dt11 od11 vdd 0 out_buffer
 cwd11 dt11 0 4f
 * the Vernier line: its splitter as in vernier_line, then twelve cells of four units
-xvsp lg lgv vdd 0 gate_inv wn=1u wp=2u
+vev lv 0 pulse(0 {vdd} 2n 40p 40p 3.96n 8n)
+xvsp lv lgv vdd 0 gate_inv wn=1u wp=2u
 xv0u1 lg lgv v0p v0n vt0 vbnv vbpv vdd 0 delay_cell
 xv0u2 lg lgv v0p v0n vt0 vbnv vbpv vdd 0 delay_cell
 xv0u3 lg lgv v0p v0n vt0 vbnv vbpv vdd 0 delay_cell
@@ -143,7 +145,7 @@ foreach r 0 1 2
   alterparam run = $r
   reset
   run
-  write cell_$r.raw v(dt0) v(dt1) v(dt2) v(dt3) v(dt4) v(dt5) v(dt6) v(dt7) v(dt8) v(dt9) v(dt10) v(dt11) v(vt0) v(vt1) v(vt2) v(vt3) v(vt4) v(vt5) v(vt6) v(vt7) v(vt8) v(vt9) v(vt10) v(vt11) v(vbn) v(vbp) v(vbnv) v(vc) i(vddm) v(vdd)
+  write cellraw_$r v(dt0) v(dt1) v(dt2) v(dt3) v(dt4) v(dt5) v(dt6) v(dt7) v(dt8) v(dt9) v(dt10) v(dt11) v(vt0) v(vt1) v(vt2) v(vt3) v(vt4) v(vt5) v(vt6) v(vt7) v(vt8) v(vt9) v(vt10) v(vt11) v(vbn) v(vbp) v(vbnv) v(vc) i(vddm) v(vdd)
 end
 .endc
 .end

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Figures of the cell bench, from cell_0.raw .. cell_2.raw in $SIGNOFF_DIR.
+"""Figures of the cell bench, from cellraw_0 .. cellraw_2 in $SIGNOFF_DIR.
 
 Each cell's delay is the time between the tap edges of consecutive cells (cells 3..10 of each
-line, the same edge of the reference: the twelfth rising or falling edge after 0.2 ns, when the
-biases have long settled). Printed:
+line): the DLL line's seventh rising and falling edges (1 GHz), the Vernier line's second (an edge
+pair every 8 ns, the event rate). Printed:
 - dll_delay_v0_ps, dll_delay_v1_ps, vernier_delay_v0_ps, vernier_delay_v1_ps: mean cell delay
   with VCTRL at 0 and at VDD (the control range of one cell);
 - at VCTRL = 0.4 VDD (near the typical lock point): dll_delay_ps, vernier_delay_ps, the scatter
@@ -53,17 +53,17 @@ def settle(t, v, t_step):
 def main():
     d = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    w = [raw.read(os.path.join(d, f"cell_{r}.raw")) for r in range(3)]
+    w = [raw.read(os.path.join(d, f"cellraw_{r}")) for r in range(3)]
     for r, name in ((0, "v0"), (1, "v1")):
-        for line, prefix in (("dll", "dt"), ("vernier", "vt")):
-            dr = delays(w[r], prefix, vdd, "rise", 6)
-            df = delays(w[r], prefix, vdd, "fall", 6)
+        for line, prefix, k in (("dll", "dt", 6), ("vernier", "vt", 0)):
+            dr = delays(w[r], prefix, vdd, "rise", k)
+            df = delays(w[r], prefix, vdd, "fall", k)
             print(f"{line}_delay_{name}_ps = {np.mean(np.concatenate([dr, df])):.3f}")
     w2 = w[2]
     means = {}
-    for line, prefix in (("dll", "dt"), ("vernier", "vt")):
-        dr = delays(w2, prefix, vdd, "rise", 6)
-        df = delays(w2, prefix, vdd, "fall", 6)
+    for line, prefix, k in (("dll", "dt", 6), ("vernier", "vt", 0)):
+        dr = delays(w2, prefix, vdd, "rise", k)
+        df = delays(w2, prefix, vdd, "fall", k)
         means[line] = np.mean(np.concatenate([dr, df]))
         print(f"{line}_delay_ps = {means[line]:.3f}")
         for edge, x in (("rise", dr), ("fall", df)):

@@ -5,8 +5,10 @@ A command bench (konvernier architecture, section 8). Run by signoff once for ea
 sample, in $SIGNOFF_DIR, with the kit, corner and cells in $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 
 Runs start from an operating point with RSTN low (konvernier.whole).
-Run A, lock: the whole circuit idle, VCF and VCS from 0 V, 110 reference cycles. It gives the
-control voltages reached (mean of the last 10 ns) and TZ's latency behind REF.
+Run A, lock: the DLLs with their tap loads (dlls_loaded, as the lock bench runs them: the event path
+and the Vernier idle and only load the taps), VCF and VCS from 0 V, 110 reference cycles. It gives
+the control voltages reached (mean of the last 10 ns) and TZ's latency behind REF (TZ modelled by
+the out_buffer on T0S).
 Run B, conversion: the whole circuit again, VCF and VCS starting at the voltages run A reached;
 after 10 ns, 12 EVENT edges 8 ns apart, event k at 500 ps + (k - 5.5) * 0.75 LSB after the edge of
 the sampler's tap 0 (TZ less its lag behind that tap, measured in run A, less a nominal 50 ps of
@@ -31,7 +33,7 @@ N_EVENTS = 12
 STEP_LSB = 0.75
 PERIOD_NS = 8
 SEAM_PS = 500.0           # the seam between coarse segments 3 and 4, after the sampler's tap 0
-LATCH_PS = 50.0           # EVENT to START, nominal: the code counts from START, t from TZ
+LATCH_PS = 110.0          # the code's zero before the sampled tap-0 edge, nominal: START latch, splitter, tap buffer
 LOCK_NS = 112
 START_NS = 10
 SEL, FT = whole.SEL, whole.FT
@@ -46,20 +48,20 @@ def main():
     th = vdd / 2
     # run A: lock from rail 0
     d = os.environ["SIGNOFF_DIR"]
-    wa = whole.simulate(d, "lock", whole.deck("convert run A: lock from rail 0", header(), ROOT, (0.0, 0.0), LOCK_NS,
-                                              ["ref", "tz", "vcf", "vcs", "xdut.t0", "xdut.t0s", "xdut.t8", "xdut.t9", "xdut.s8"],
-                                              "lock.raw", vdd))
+    wa = whole.simulate(d, "lock", whole.lock_deck("convert run A: lock from rail 0", header(), ROOT, (0.0, 0.0), LOCK_NS,
+                                                   ["ref", "xdut.lbt0s", "vcf", "vcs", "t0", "t0s", "t8", "t9", "s8"],
+                                                   "lock.raw", vdd))
     t = wa["time"]
     tail = t > t[-1] - 10e-9
     vcf, vcs = float(np.mean(wa["v(vcf)"][tail])), float(np.mean(wa["v(vcs)"][tail]))
     ref_r = edges.crossings(t, wa["v(ref)"], th)
-    tz_r = edges.crossings(t, wa["v(tz)"], th)
+    tz_r = edges.crossings(t, wa["v(xdut.lbt0s)"], th)
     late = tz_r[tz_r > t[-1] - 20e-9]
     lat = float(np.median([z - edges.last_before(ref_r, z)[0] for z in late]))
-    t0s = edges.crossings(t, wa["v(xdut.t0s)"], th)
+    t0s = edges.crossings(t, wa["v(t0s)"], th)
     tz_lag = float(np.median([z - edges.last_before(t0s, z)[0] for z in late]))
     t0, t8, t9, s8 = (e[e > whole.EDGES_FROM_S] for e in
-                      (edges.crossings(t, wa["v(xdut.%s)" % n], th) for n in ("t0", "t8", "t9", "s8")))
+                      (edges.crossings(t, wa["v(%s)" % n], th) for n in ("t0", "t8", "t9", "s8")))
     n = min(len(t0) - 1, len(t8))
     fast_err = (t8[:n] - t0[1:n + 1]) * 1e12
     m = min(len(t9), len(s8))
@@ -80,7 +82,7 @@ def main():
         centre = ref_edge + lat + (SEAM_PS - LATCH_PS) * 1e-12 - tz_lag
         events.append(centre + (k - (N_EVENTS - 1) / 2) * STEP_LSB * lsb)
     stop = START_NS + PERIOD_NS * N_EVENTS + 4
-    saves = ["event", "tz", "capture", "xdut.xev.start", "xdut.xev.arm"] + SEL + FT
+    saves = ["event", "tz", "capture", "xdut.xcore.xev.start", "xdut.xcore.xev.arm"] + SEL + FT
     wb = whole.simulate(d, "convert", whole.deck("convert run B: 12 events across the 3->4 seam", header(), ROOT,
                                                  (vcf, vcs), stop, saves, "convert.raw", vdd, events=events))
     t = wb["time"]
@@ -111,8 +113,8 @@ def main():
     print("\n".join(rows))
     # finding B4: the select lines settled against ARM, each event: START rising to the last SEL edge
     # (sel_settle_ps), and ARM less that edge (sel_margin_ps; the plan: settled 400 ps after t0, ARM at 500)
-    st = edges.crossings(t, wb["v(xdut.xev.start)"], th)
-    arm = edges.crossings(t, wb["v(xdut.xev.arm)"], th)
+    st = edges.crossings(t, wb["v(xdut.xcore.xev.start)"], th)
+    arm = edges.crossings(t, wb["v(xdut.xcore.xev.arm)"], th)
     settle, armd, margin = [], [], []
     for ts in st:
         ta = arm[(arm > ts) & (arm < ts + 2e-9)]

@@ -3,7 +3,7 @@
 * (fast_line or slow_line); A is the PFD's reference input, B the line's end.
 * MASKA, MASKB: first-edge masks, tied per instance (fast DLL: 1, 0; slow DLL: 1, 1).
 * IBDB: the delay bias's reference (bias_mirror's IBF or IBS: the slow DLL's is 0.92 of the fast's).
-* VBN, VBP bias the line's cells; VBNV, VBPV are their 100 kOhm copies for the Vernier and the
+* VBN, VBP bias the line's cells; VBNV, VBPV are their 10 kOhm copies for the Vernier and the
 * event path (equal at DC, outside the loop's dynamics).
 .subckt dll REF RSTN A B MASKA MASKB IBDB ICP IBUF VCTRL VBN VBP VBNV VBPV EN LG VDD VSS
 xsu RSTN REF A B MASKA MASKB EN LG AM BM PRST VDD VSS startup

@@ -2,7 +2,7 @@
 * Fast DLL: start cell + F1..F9 locked so that T8 edge k meets T0 edge k+1 (8 Tf = Tref); PFD A = T0
 * (first reference edge masked), B = T8. Slow DLL: S1..S8 locked to T9 (8 Ts = 9 Tf); PFD A = T9,
 * B = S8 (first edge masked on both). T0S is the start cell's second tap, the sampler's and TZ's
-* tap 0 (see fast_line). VBNFV..VBPSV are the biases' 100 kOhm copies for the event path and the
+* tap 0 (see fast_line). VBNFV..VBPSV are the biases' 10 kOhm copies for the event path and the
 * Vernier line.
 .subckt dlls VDDA VSSA REF IBIAS RSTN VCF VCS T0 T0S T1 T2 T3 T4 T5 T6 T7 T8 T9 S8
 + VBNFV VBPFV VBNSV VBPSV

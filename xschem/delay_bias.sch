@@ -201,9 +201,9 @@ N 1140 420 1165 420 {lab=VSS}
 N 1165 420 1300 420 {lab=VSS}
 N 1300 420 1325 420 {lab=VSS}
 N 1325 420 1440 420 {lab=VSS}
-C {sg13g2_pr/rhigh.sym} 1580 60 0 0 {name=RFN w=0.5u l=37u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {0.5u/37u rhigh, ~100 kOhm: VBN to VBNV; with the Vernier's ~3 pF of gates, 0.3 us} 1610 50 0 0 0.12 0.12 {}
-C {sg13g2_pr/rhigh.sym} 1640 200 0 0 {name=RFP w=0.5u l=37u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1580 60 0 0 {name=RFN w=0.5u l=3.7u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {0.5u/3.7u rhigh, ~10 kOhm: VBN to VBNV; with the Vernier's ~5 pF of gates, ~50 ns: outside the loop's ~7 ns, and small enough that the Vernier's switching leaves VBNV within ~1 mV of VBN} 1610 50 0 0 0.12 0.12 {}
+C {sg13g2_pr/rhigh.sym} 1640 200 0 0 {name=RFP w=0.5u l=3.7u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 T {as RFN: VBP to VBPV} 1670 190 0 0 0.12 0.12 {}
 N 1580 -160 1580 30 {lab=VBN}
 N 1580 90 1580 150 {lab=VBNV}

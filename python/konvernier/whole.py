@@ -14,8 +14,8 @@ import subprocess
 
 from . import raw
 
-LEVELS = ["konvernier", "dll", "fast_line", "slow_line", "start_latch", "tap_sampler", "phase_select", "sequencer",
-          "event_path", "vernier_stage", "vernier_line"]
+LEVELS = ["konvernier", "konvernier_core", "dlls", "dll", "fast_line", "slow_line", "start_latch", "tap_sampler",
+          "phase_select", "sequencer", "event_path", "vernier_stage", "vernier_line"]
 LEAVES = ["delay_cell", "delay_bias", "bias_mirror", "pfd", "startup", "charge_pump", "cp_buffer", "arbiter",
           "out_buffer", "gate_inv", "gate_nand2", "gate_nand2s", "gate_nand3", "gate_nor2", "gate_nor2s", "gate_latch"]
 SEL = ["sel%d" % k for k in range(8)]
@@ -78,6 +78,35 @@ xdut vdda 0 ref ibias rstn event vcf vcs tz th
 .control
 run
 write {rawname} {sv} i(vdda)
+.endc
+.end
+"""
+
+
+def lock_deck(title, header, root, vstart, stop_ns, saves, rawname, vdd):
+    """The DLLs alone with their tap loads (spice/dlls_loaded.spice, as in benches/lock.sp): REF and
+    RSTN through 50 Ohm, VCF and VCS from vstart by .ic. The out_buffer on T0S is the model of TZ
+    (xdut.lbt0s)."""
+    inc = "\n".join(".include %s" % os.path.join(root, "spice", n + ".spice")
+                     for n in ("dlls_loaded", "dlls", "dll", "fast_line", "slow_line"))
+    vf, vs = vstart
+    sv = " ".join("v(%s)" % s for s in saves)
+    return f"""{title}
+{header}
+{inc}
+vdda vdda 0 {{vdd}}
+vrefs refs 0 pulse(0 {{vdd}} {REF_DELAY_NS}n 30p 30p 470p 1n)
+rref refs ref 50
+vrstns rstns 0 pwl(0 0 2n 0 2.03n {{vdd}})
+rrstn rstns rstn 50
+ibias vdda ibias 20u
+xdut vdda 0 ref ibias rstn vcf vcs t0 t0s t8 t9 s8 dlls_loaded
+.ic v(vcf)={vf:.5f} v(vcs)={vs:.5f}
+.save {sv}
+.tran 20p {stop_ns}n
+.control
+run
+write {rawname} {sv}
 .endc
 .end
 """
