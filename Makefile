@@ -15,7 +15,20 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/konvernier.toml
 
-all: $(NETLISTS)
+all: $(NETLISTS) layout
+
+# the drawn Vernier line and its unit (Magic) into build/layout/
+layout:
+	$(MAKE) -C layout
+
+# the DLL lines' estimated wire loads, from the drawn line's extraction (a generated file, committed)
+wire-loads: layout
+	signoff extract signoff/vernier_line.toml delay_cell vernier_line
+	$(PYTHON) tools/wire_loads.py --spice > spice/dll_wire_loads.spice
+
+# the layout's picture in docs/ (generated, committed with its generator)
+layout-png: layout
+	$$PYTHON_EXE docs/vernier_line_png.py
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem build/xschem-home/.xschem
@@ -45,4 +58,4 @@ check:
 clean:
 	rm -rf build
 
-.PHONY: all convert check clean lock-tt range-tt cp-tt cell-tt review review-lock review-o1 review-o5 review-l2 review-l3 review-l4
+.PHONY: all layout wire-loads layout-png convert check clean lock-tt range-tt cp-tt cell-tt review review-lock review-o1 review-o5 review-l2 review-l3 review-l4

@@ -1,6 +1,7 @@
 cell: the DLL cell and the Vernier cell: delay at both control rails, scatter of each edge, energy, bias settling
 * The fast DLL's bias (bias_mirror -> delay_bias) drives, on VBN/VBP, a line of twelve DLL cells
-* (a splitter, a start cell, cells 1..10, a dummy), each tap loaded as a line tap is (a 0.5u/1u gate
+* (a splitter, a start cell, cells 1..10, a dummy) with the lines' estimated wire loads, each tap
+* loaded as a line tap is (a 0.5u/1u gate
 * for the sampler's or mux's input, an output buffer, 4 fF of wire: estimates as in the range bench);
 * and, on the 10 kOhm copies VBNV/VBPV, a line of twelve Vernier cells (four delay_cell units in
 * parallel each, as in vernier_stage), each joined tap loaded by an arbiter input, driven as it
@@ -38,6 +39,19 @@ xd8 d7p d7n d8p d8n dt8 vbn vbp vdd 0 delay_cell
 xd9 d8p d8n d9p d9n dt9 vbn vbp vdd 0 delay_cell
 xd10 d9p d9n d10p d10n dt10 vbn vbp vdd 0 delay_cell
 xd11 d10p d10n d11p d11n dt11 vbn vbp vdd 0 delay_cell
+* the line cells' estimated wire loads, as fast_line carries them (spice/dll_wire_loads.spice)
+.include $ROOT/spice/dll_wire_loads.spice
+xwd0 d0p d0n d1p d1n 0 dll_wire_load
+xwd1 d1p d1n d2p d2n 0 dll_wire_load
+xwd2 d2p d2n d3p d3n 0 dll_wire_load
+xwd3 d3p d3n d4p d4n 0 dll_wire_load
+xwd4 d4p d4n d5p d5n 0 dll_wire_load
+xwd5 d5p d5n d6p d6n 0 dll_wire_load
+xwd6 d6p d6n d7p d7n 0 dll_wire_load
+xwd7 d7p d7n d8p d8n 0 dll_wire_load
+xwd8 d8p d8n d9p d9n 0 dll_wire_load
+xwd9 d9p d9n d10p d10n 0 dll_wire_load
+xwd10 d10p d10n d11p d11n 0 dll_wire_load
 xgd0 dt0 gd0 vdd 0 gate_inv wn=0.5u wp=1u
 xod0 dt0 od0 vdd 0 out_buffer
 cwd0 dt0 0 4f
@@ -77,10 +91,10 @@ cwd11 dt11 0 4f
 * the Vernier line: its splitter as in vernier_line, then twelve cells of four units
 vev lv 0 pulse(0 {vdd} 2n 40p 40p 3.96n 8n)
 xvsp lv lgv vdd 0 gate_inv wn=1u wp=2u
-xv0u1 lg lgv v0p v0n vt0 vbnv vbpv vdd 0 delay_cell
-xv0u2 lg lgv v0p v0n vt0 vbnv vbpv vdd 0 delay_cell
-xv0u3 lg lgv v0p v0n vt0 vbnv vbpv vdd 0 delay_cell
-xv0u4 lg lgv v0p v0n vt0 vbnv vbpv vdd 0 delay_cell
+xv0u1 lv lgv v0p v0n vt0 vbnv vbpv vdd 0 delay_cell
+xv0u2 lv lgv v0p v0n vt0 vbnv vbpv vdd 0 delay_cell
+xv0u3 lv lgv v0p v0n vt0 vbnv vbpv vdd 0 delay_cell
+xv0u4 lv lgv v0p v0n vt0 vbnv vbpv vdd 0 delay_cell
 xva0 vt0 0 vq0 vqb0 vdd 0 arbiter
 xv1u1 v0p v0n v1p v1n vt1 vbnv vbpv vdd 0 delay_cell
 xv1u2 v0p v0n v1p v1n vt1 vbnv vbpv vdd 0 delay_cell
@@ -137,6 +151,51 @@ xv11u2 v10p v10n v11p v11n vt11 vbnv vbpv vdd 0 delay_cell
 xv11u3 v10p v10n v11p v11n vt11 vbnv vbpv vdd 0 delay_cell
 xv11u4 v10p v10n v11p v11n vt11 vbnv vbpv vdd 0 delay_cell
 xva11 vt11 0 vq11 vqb11 vdd 0 arbiter
+* each Vernier unit carries the same estimated wire load as a line cell (four a cell)
+xwv0u1 v0p v0n v1p v1n 0 dll_wire_load
+xwv0u2 v0p v0n v1p v1n 0 dll_wire_load
+xwv0u3 v0p v0n v1p v1n 0 dll_wire_load
+xwv0u4 v0p v0n v1p v1n 0 dll_wire_load
+xwv1u1 v1p v1n v2p v2n 0 dll_wire_load
+xwv1u2 v1p v1n v2p v2n 0 dll_wire_load
+xwv1u3 v1p v1n v2p v2n 0 dll_wire_load
+xwv1u4 v1p v1n v2p v2n 0 dll_wire_load
+xwv2u1 v2p v2n v3p v3n 0 dll_wire_load
+xwv2u2 v2p v2n v3p v3n 0 dll_wire_load
+xwv2u3 v2p v2n v3p v3n 0 dll_wire_load
+xwv2u4 v2p v2n v3p v3n 0 dll_wire_load
+xwv3u1 v3p v3n v4p v4n 0 dll_wire_load
+xwv3u2 v3p v3n v4p v4n 0 dll_wire_load
+xwv3u3 v3p v3n v4p v4n 0 dll_wire_load
+xwv3u4 v3p v3n v4p v4n 0 dll_wire_load
+xwv4u1 v4p v4n v5p v5n 0 dll_wire_load
+xwv4u2 v4p v4n v5p v5n 0 dll_wire_load
+xwv4u3 v4p v4n v5p v5n 0 dll_wire_load
+xwv4u4 v4p v4n v5p v5n 0 dll_wire_load
+xwv5u1 v5p v5n v6p v6n 0 dll_wire_load
+xwv5u2 v5p v5n v6p v6n 0 dll_wire_load
+xwv5u3 v5p v5n v6p v6n 0 dll_wire_load
+xwv5u4 v5p v5n v6p v6n 0 dll_wire_load
+xwv6u1 v6p v6n v7p v7n 0 dll_wire_load
+xwv6u2 v6p v6n v7p v7n 0 dll_wire_load
+xwv6u3 v6p v6n v7p v7n 0 dll_wire_load
+xwv6u4 v6p v6n v7p v7n 0 dll_wire_load
+xwv7u1 v7p v7n v8p v8n 0 dll_wire_load
+xwv7u2 v7p v7n v8p v8n 0 dll_wire_load
+xwv7u3 v7p v7n v8p v8n 0 dll_wire_load
+xwv7u4 v7p v7n v8p v8n 0 dll_wire_load
+xwv8u1 v8p v8n v9p v9n 0 dll_wire_load
+xwv8u2 v8p v8n v9p v9n 0 dll_wire_load
+xwv8u3 v8p v8n v9p v9n 0 dll_wire_load
+xwv8u4 v8p v8n v9p v9n 0 dll_wire_load
+xwv9u1 v9p v9n v10p v10n 0 dll_wire_load
+xwv9u2 v9p v9n v10p v10n 0 dll_wire_load
+xwv9u3 v9p v9n v10p v10n 0 dll_wire_load
+xwv9u4 v9p v9n v10p v10n 0 dll_wire_load
+xwv10u1 v10p v10n v11p v11n 0 dll_wire_load
+xwv10u2 v10p v10n v11p v11n 0 dll_wire_load
+xwv10u3 v10p v10n v11p v11n 0 dll_wire_load
+xwv10u4 v10p v10n v11p v11n 0 dll_wire_load
 .save v(dt0) v(dt1) v(dt2) v(dt3) v(dt4) v(dt5) v(dt6) v(dt7) v(dt8) v(dt9) v(dt10) v(dt11) v(vt0) v(vt1) v(vt2) v(vt3) v(vt4) v(vt5) v(vt6) v(vt7) v(vt8) v(vt9) v(vt10) v(vt11) v(vbn) v(vbp) v(vbnv) v(vc) i(vddm) v(vdd)
 .options method=gear
 .tran 10p 24n

@@ -6,6 +6,7 @@ range: each line open loop, VCTRL swept rail to rail; delay ratios at the rails,
 * and the mux's inputs, an estimate: a gate_inv of their input size); T8, T9, S8 the PFD input (a
 * 0.5u/1u gate) and T8 an output buffer; each tap 4 fF of wire (estimate: 40 um of M2 at
 * 0.1 fF/um to the sampler and mux rows).
+.include $ROOT/spice/dll_wire_loads.spice
 .include $ROOT/spice/fast_line.spice
 .include $ROOT/spice/slow_line.spice
 vdd vdd 0 {vdd}

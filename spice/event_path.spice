@@ -32,4 +32,11 @@ xts T0 T1 T2 T3 T4 T5 T6 T7 RT6 RT1 CT0 CT1 CT2 CT3 CT4 CT5 CT6 CT7
 xps CT0 CT1 CT2 CT3 CT4 CT5 CT6 CT7 CN0 CN1 CN2 CN3 CN4 CN5 CN6 CN7 T0 T1 T2 T3 T4 T5 T6 T7
 + ARM RT6 START CLR SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 STOP STARTV VDD VSS phase_select
 xsq SEND FEND RSTN VBN VBP CAPTURE CLR READY VDD VSS sequencer
+* estimated wire loads on each net pair between the replica cells (spice/dll_wire_loads.spice)
+xwQ1 Q1P Q1N Q2P Q2N VSS dll_wire_load
+xwQ2 Q2P Q2N Q3P Q3N VSS dll_wire_load
+xwQ3 Q3P Q3N Q4P Q4N VSS dll_wire_load
+xwQ4 Q4P Q4N Q5P Q5N VSS dll_wire_load
+xwQ5 Q5P Q5N Q6P Q6N VSS dll_wire_load
+xwQ6 Q6P Q6N QDP QDN VSS dll_wire_load
 .ends event_path

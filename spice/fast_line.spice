@@ -23,4 +23,16 @@ xf8 O7P O7N O8P O8N T8 VBN VBP VDD VSS delay_cell
 xf9 O8P O8N O9P O9N T9 VBN VBP VDD VSS delay_cell
 * dummy load cell after F9 (replica rule: every counted cell drives one cell input pair)
 xfdum O9P O9N ODP ODN TDUM VBN VBP VDD VSS delay_cell
+* estimated wire loads on each net pair between cells (spice/dll_wire_loads.spice: the drawn Vernier
+* cell's inter-unit wiring, so that the line cells carry what the Vernier cells carry: delta small)
+xwO0 O0P O0N O1P O1N VSS dll_wire_load
+xwO1 O1P O1N O2P O2N VSS dll_wire_load
+xwO2 O2P O2N O3P O3N VSS dll_wire_load
+xwO3 O3P O3N O4P O4N VSS dll_wire_load
+xwO4 O4P O4N O5P O5N VSS dll_wire_load
+xwO5 O5P O5N O6P O6N VSS dll_wire_load
+xwO6 O6P O6N O7P O7N VSS dll_wire_load
+xwO7 O7P O7N O8P O8N VSS dll_wire_load
+xwO8 O8P O8N O9P O9N VSS dll_wire_load
+xwO9 O9P O9N ODP ODN VSS dll_wire_load
 .ends fast_line

@@ -11,4 +11,13 @@ xs7 P6P P6N P7P P7N S7 VBN VBP VDD VSS delay_cell
 xs8 P7P P7N P8P P8N S8 VBN VBP VDD VSS delay_cell
 * dummy load cell after S8
 xsdum P8P P8N PDP PDN SDUM VBN VBP VDD VSS delay_cell
+* estimated wire loads on each net pair between cells (spice/dll_wire_loads.spice)
+xwP1 P1P P1N P2P P2N VSS dll_wire_load
+xwP2 P2P P2N P3P P3N VSS dll_wire_load
+xwP3 P3P P3N P4P P4N VSS dll_wire_load
+xwP4 P4P P4N P5P P5N VSS dll_wire_load
+xwP5 P5P P5N P6P P6N VSS dll_wire_load
+xwP6 P6P P6N P7P P7N VSS dll_wire_load
+xwP7 P7P P7N P8P P8N VSS dll_wire_load
+xwP8 P8P P8N PDP PDN VSS dll_wire_load
 .ends slow_line

@@ -14,8 +14,8 @@ import subprocess
 
 from . import raw
 
-LEVELS = ["konvernier", "konvernier_core", "dlls", "dll", "fast_line", "slow_line", "start_latch", "tap_sampler",
-          "phase_select", "sequencer", "event_path", "vernier_stage", "vernier_line"]
+LEVELS = ["dll_wire_loads", "konvernier", "konvernier_core", "dlls", "dll", "fast_line", "slow_line", "start_latch",
+          "tap_sampler", "phase_select", "sequencer", "event_path", "vernier_stage", "vernier_line"]
 LEAVES = ["delay_cell", "delay_bias", "bias_mirror", "pfd", "startup", "charge_pump", "cp_buffer", "arbiter",
           "out_buffer", "gate_inv", "gate_nand2", "gate_nand2s", "gate_nand3", "gate_nor2", "gate_nor2s", "gate_latch"]
 SEL = ["sel%d" % k for k in range(8)]
@@ -38,6 +38,18 @@ def kit_header(root, corner="tt", vdd=1.2, temp=27):
     return "\n".join(lines)
 
 
+def levels(header):
+    """LEVELS, less the Vernier line's two when the netlist in the header defines vernier_line (its
+    extraction, listed in signoff/konvernier.toml, then stands in for them: ngspice keeps a
+    subcircuit's first definition, so the SPICE level must not be included at all)."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist and os.path.isfile(netlist):
+        with open(netlist) as f:
+            if any(line.lower().startswith(".subckt vernier_line ") for line in f):
+                return [n for n in LEVELS if n not in ("vernier_line", "vernier_stage")]
+    return LEVELS
+
+
 def pwl_pulses(node, edges_s, width_ns, vdd, name=None):
     """A PWL source with 30 ps rising edges at edges_s (s), each high for width_ns."""
     pts = ["0 0"]
@@ -54,7 +66,7 @@ def deck(title, header, root, vstart, stop_ns, saves, rawname, vdd, events=(), e
 
     rstn_lows: extra (start_ns, width_ns) pulses of RSTN low after the power-up reset.
     """
-    inc = "\n".join(".include %s" % os.path.join(root, "spice", n + ".spice") for n in LEVELS)
+    inc = "\n".join(".include %s" % os.path.join(root, "spice", n + ".spice") for n in levels(header))
     ev = pwl_pulses("event", events, event_width_ns, vdd) if events else "vevent event 0 0"
     rst = ["0 0", "2n 0", "2.03n %g" % vdd]
     for t0, w in rstn_lows:
@@ -88,7 +100,7 @@ def lock_deck(title, header, root, vstart, stop_ns, saves, rawname, vdd):
     RSTN through 50 Ohm, VCF and VCS from vstart by .ic. The out_buffer on T0S is the model of TZ
     (xdut.lbt0s)."""
     inc = "\n".join(".include %s" % os.path.join(root, "spice", n + ".spice")
-                     for n in ("dlls_loaded", "dlls", "dll", "fast_line", "slow_line"))
+                     for n in ("dll_wire_loads", "dlls_loaded", "dlls", "dll", "fast_line", "slow_line"))
     vf, vs = vstart
     sv = " ".join("v(%s)" % s for s in saves)
     return f"""{title}
