@@ -16,7 +16,9 @@ EVENT to START), aimed at the seam between coarse segments 3 and 4. That centrin
 the sweep crossed the seam between segments 4 and 5 (signoff/pending, convert_seam).
 At each CAPTURE rising edge SEL[7:0] and FT[9:0] are read and coded by the code equation; t is the
 EVENT crossing less the latest TZ rising edge before it.
-Figures: code_error_lsb, lsb_fit_ps (one common slope, an intercept for each coarse segment),
+Figures: code_error_lsb, lsb_fit_ps (the slope of the START lead over STOP at each stage's arbiter
+inputs against the stage index, an intercept for each event: finding R3), lsb_fit_codes_ps (the
+cross-check: interval against code, an intercept for each coarse segment),
 analog_power_mw (mean VDDA power over the 12 events, bias reference included); and, as own
 figures, the lock figures of run A and the number of conversions seen.
 """
@@ -82,7 +84,9 @@ def main():
         centre = ref_edge + lat + (SEAM_PS - LATCH_PS) * 1e-12 - tz_lag
         events.append(centre + (k - (N_EVENTS - 1) / 2) * STEP_LSB * lsb)
     stop = START_NS + PERIOD_NS * N_EVENTS + 4
-    saves = ["event", "tz", "capture", "xdut.xcore.xev.start", "xdut.xcore.xev.arm"] + SEL + FT
+    stages = range(1, 11)
+    leads_nodes = ["xdut.xvl.st%d" % k for k in stages] + ["xdut.xvl.fs%d" % k for k in stages]
+    saves = ["event", "tz", "capture", "xdut.xcore.xev.start", "xdut.xcore.xev.arm"] + SEL + FT + leads_nodes
     wb = whole.simulate(d, "convert", whole.deck("convert run B: 12 events across the 3->4 seam", header(), ROOT,
                                                  (vcf, vcs), stop, saves, "convert.raw", vdd, events=events))
     t = wb["time"]
@@ -139,7 +143,20 @@ def main():
         print(f"convert: {N_EVENTS - len(codes)} of {N_EVENTS} events gave no valid code", file=sys.stderr)
         return 1
     print(f"code_error_lsb = {figures.code_error(codes, tps):.4f}")
-    print(f"lsb_fit_ps = {figures.lsb_fit(tps, codes, segs):.3f}")
+    # finding R3: the fine LSB from the START lead over STOP at each stage's arbiter inputs (the slow
+    # cell's joined tap ST_k against the fast cell's FS_k), the first rising edges after each event
+    st = [edges.crossings(t, wb["v(xdut.xvl.st%d)" % k], th) for k in stages]
+    fs = [edges.crossings(t, wb["v(xdut.xvl.fs%d)" % k], th) for k in stages]
+    leads = np.full((N_EVENTS, len(stages)), np.nan)
+    for e, te in enumerate(ev):
+        for i in range(len(stages)):
+            a = st[i][(st[i] > te) & (st[i] < te + 4e-9)]
+            b = fs[i][(fs[i] > te) & (fs[i] < te + 4e-9)]
+            if len(a) and len(b):
+                leads[e, i] = (b[0] - a[0]) * 1e12
+    print(f"lead_count = {int(np.isfinite(leads).sum())}")
+    print(f"lsb_fit_ps = {figures.lsb_fit(leads):.3f}")
+    print(f"lsb_fit_codes_ps = {figures.lsb_fit_codes(tps, codes, segs):.3f}")
     win = (t >= ev[0]) & (t <= ev[0] + N_EVENTS * PERIOD_NS * 1e-9)
     tw = t[win]
     p = -np.trapezoid(wb["i(vdda)"][win], tw) / (tw[-1] - tw[0]) * vdd

@@ -2,7 +2,7 @@
 * The line gate's output LG enters single-ended; a gate_inv gives its complement, so the start
 * cell receives the pair every cell needs (its keeper aligns the one-inverter skew, which is common
 * to every tap). The start cell drives F1 and S1 (O0P/O0N), hence its double width; F9 drives a
-* dummy cell so that it sees the same load as every counted cell. Taps are the cells' tap-buffer
+* cell input pair (two gates) so that it sees the same load as every counted cell. Taps are the cells' tap-buffer
 * outputs. The start cell's two halves give two copies of tap 0: T0S, loaded like T1..T7 (sampler,
 * mux, an output buffer), for the sampler and TZ; and T0, loaded like T8 (a PFD input and an output
 * buffer), for the fast PFD. So the PFD compares two equally loaded taps, and the sampled taps are
@@ -21,8 +21,11 @@ xf6 O5P O5N O6P O6N T6 VBN VBP VDD VSS delay_cell
 xf7 O6P O6N O7P O7N T7 VBN VBP VDD VSS delay_cell
 xf8 O7P O7N O8P O8N T8 VBN VBP VDD VSS delay_cell
 xf9 O8P O8N O9P O9N T9 VBN VBP VDD VSS delay_cell
-* dummy load cell after F9 (replica rule: every counted cell drives one cell input pair)
-xfdum O9P O9N ODP ODN TDUM VBN VBP VDD VSS delay_cell
+* F9's load: a cell's input pair, that is two gate_inv of the cell's switch sizes (1u/2u) on O9N and
+* O9P (replica rule: every counted cell drives one cell input pair); their outputs stand for the next
+* cell's outputs in F9's wire load (a dummy cell, switching at 1 GHz, cost 0.09 mW for the same load)
+xfda O9N ODP VDD VSS gate_inv wn=1u wp=2u
+xfdb O9P ODN VDD VSS gate_inv wn=1u wp=2u
 * estimated wire loads on each net pair between cells (spice/dll_wire_loads.spice: the drawn Vernier
 * cell's inter-unit wiring, so that the line cells carry what the Vernier cells carry: delta small)
 xwO0 O0P O0N O1P O1N VSS dll_wire_load

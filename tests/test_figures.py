@@ -81,8 +81,50 @@ def test_lsb_fit_ignores_a_seam_step():
     t = 600.0 + np.arange(12) * 0.75 * code.LSB_PS
     seg = (t >= 687.5).astype(int)
     codes = np.floor((t - 600.0) / lsb_true) + seg * 1.6
-    got = figures.lsb_fit(t, codes, seg)
+    got = figures.lsb_fit_codes(t, codes, seg)
     assert abs(got - lsb_true) / lsb_true < 0.15
     # a single straight line through the same events would pass a wrong LSB (the case it guards)
-    naive = figures.lsb_fit(t, codes)
+    naive = figures.lsb_fit_codes(t, codes)
     assert abs(naive - code.LSB_PS) / code.LSB_PS < 0.15
+
+
+def ideal_leads(r0_ps, lsb_ps, n_events=12, step_ps=0.75 * code.LSB_PS, n_stages=10):
+    """The START lead over STOP at each stage for an ideal Vernier: r - k LSB, r stepping by step_ps."""
+    r = r0_ps + np.arange(n_events) * step_ps
+    return r[:, None] - lsb_ps * np.arange(1, n_stages + 1)[None, :]
+
+
+@pytest.mark.parametrize("placement", np.linspace(0.0, 1.0, 17))
+def test_lsb_fit_from_leads_reads_the_true_lsb_at_any_placement(placement):
+    # finding R3: the fit from the leads must read the true fine LSB wherever the sweep falls,
+    # and a 20 % wrong LSB must read outside +-15 %
+    for lsb in (code.LSB_PS, 1.2 * code.LSB_PS):
+        got = figures.lsb_fit(ideal_leads(40.0 + placement * lsb, lsb))
+        assert got == pytest.approx(lsb, rel=1e-9)
+    assert abs(figures.lsb_fit(ideal_leads(40.0 + placement * 18.75, 18.75)) - code.LSB_PS) / code.LSB_PS > 0.15
+
+
+def test_lsb_fit_codes_of_an_ideal_quantizer_spreads_with_placement():
+    # the cross-check figure: an ideal quantizer read through its codes, at many placements of the
+    # 12-event sweep across a seam, with an intercept per segment (the review's R3 case)
+    got = []
+    for placement in np.linspace(0.0, 1.0, 33):
+        t = 400.0 + placement * code.LSB_PS + np.arange(12) * 0.75 * code.LSB_PS
+        codes = np.floor(t / code.LSB_PS)
+        seg = np.floor(t / 125.0).astype(int)
+        got.append(figures.lsb_fit_codes(t, codes, seg))
+    got = np.array(got)
+    assert got.min() < code.LSB_PS < got.max()
+    assert got.max() - got.min() > 0.05 * code.LSB_PS
+
+
+def test_lsb_fit_from_leads_skips_missing_stages():
+    a = ideal_leads(50.0, code.LSB_PS)
+    a[3, 4] = np.nan
+    a[7, 0] = np.nan
+    assert figures.lsb_fit(a) == pytest.approx(code.LSB_PS, rel=1e-9)
+
+
+def test_lsb_fit_from_leads_needs_two_stages():
+    with pytest.raises(ValueError):
+        figures.lsb_fit(np.ones((12, 1)))

@@ -9,7 +9,7 @@ T {and the delay biases' reference IBF, IBS: a copy of IBIAS boosted where the s
 T {VDD (MS) reads the process, supply and temperature as the cells' unstarved edges do; I_T = A - S/16 + 2 max(0, I_c - 3S/8): a fixed} -260 -650 0 0 0.2 0.2 {}
 T {share A less a sixteenth of the sensor current, plus twice the sensor's shortfall below a knee set just under its typical value.} -260 -625 0 0 0.2 0.2 {}
 T {Fast corners get a mild cut, slow ones the boost that their unstarved delay needs, so the lock point lies inside each range at} -260 -600 0 0 0.2 0.2 {}
-T {every corner (range bench). IBF = 1.5 I_T, IBS = 1.25 I_T (the slow line's cells run at 0.83 of the fast line's current).} -260 -575 0 0 0.2 0.2 {}
+T {every corner (range bench). IBF = 0.75 I_T, IBS = 0.625 I_T (the slow line's cells run at 0.83 of the fast line's current).} -260 -575 0 0 0.2 0.2 {}
 C {ipin.sym} -260 -200 0 0 {name=p_IBIAS lab=IBIAS}
 C {opin.sym} 3400 100 0 0 {name=p_IBF lab=IBF}
 C {opin.sym} 3400 160 0 0 {name=p_IBS lab=IBS}
@@ -261,13 +261,13 @@ T {16u/2u ng=8: T diode, I_T} 2005 335 0 0 0.12 0.12 {}
 N 1980 330 1980 420 {lab=VSS}
 N 1980 300 2005 300 {lab=VSS}
 N 2005 300 2005 420 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MOF l=2u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {24u/2u ng=12: IBF = 1.5 I_T} 1845 335 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 300 0 0 {name=MOF l=2u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {12u/2u ng=6: IBF = 0.75 I_T} 1845 335 0 0 0.12 0.12 {}
 N 1820 330 1820 420 {lab=VSS}
 N 1820 300 1845 300 {lab=VSS}
 N 1845 300 1845 420 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 300 0 0 {name=MOS l=2u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {20u/2u ng=10: IBS = 1.25 I_T} 1685 335 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 300 0 0 {name=MOS l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {10u/2u ng=5: IBS = 0.625 I_T} 1685 335 0 0 0.12 0.12 {}
 N 1660 330 1660 420 {lab=VSS}
 N 1660 300 1685 300 {lab=VSS}
 N 1685 300 1685 420 {lab=VSS}

@@ -8,7 +8,7 @@ T {delay_bias: VCTRL -> VBN, VBP. The N diode's current is a share of the refere
 T {a fixed share plus two differential pairs that each steer 0.6 I_ref, the P pair over the lower half of the control swing} -260 -615 0 0 0.2 0.2 {}
 T {(VCTRL against VREFL = 0.3 VDD), the N pair over the upper half (against VREFH = 0.62 VDD). At either rail every pair is} -260 -590 0 0 0.2 0.2 {}
 T {fully steered, so the line's delay range is a fixed current ratio (2.2) at every corner (R2). VBP is a P diode carrying} -260 -565 0 0 0.2 0.2 {}
-T {a copy of the N diode's current; both diodes are a half of the cell's starving sources (2u fingers), so the cell runs at 2x.} -260 -540 0 0 0.2 0.2 {}
+T {a copy of the N diode's current; both diodes are a quarter of the cell's starving sources, so the cell runs at 4x.} -260 -540 0 0 0.2 0.2 {}
 C {ipin.sym} -260 -250 0 0 {name=p_IB lab=IB}
 C {ipin.sym} -260 20 0 0 {name=p_VCTRL lab=VCTRL}
 C {opin.sym} 1700 -160 0 0 {name=p_VBN lab=VBN}
@@ -131,18 +131,18 @@ N 980 -200 1010 -200 {lab=PA}
 N 1010 -200 1010 -360 {lab=PA}
 N 1010 -360 1100 -360 {lab=PA}
 C {lab_pin.sym} 1140 -270 0 0 {name=l8 sig_type=std_logic lab=VBN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 300 0 0 {name=MDN l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2u/0.26u: VBN diode, one 2u finger of the cell's N source} 1165 340 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 300 0 0 {name=MDN l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1u/0.26u: VBN diode, a quarter of the cell's N source (4u): the cell runs at 4x} 1165 340 0 0 0.12 0.12 {}
 N 1140 330 1140 420 {lab=VSS}
 N 1140 300 1165 300 {lab=VSS}
 N 1165 300 1165 420 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 300 0 0 {name=MCN l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2u/0.26u: copy of MDN into the VBP diode} 1325 340 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 300 0 0 {name=MCN l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1u/0.26u: copy of MDN into the VBP diode} 1325 340 0 0 0.12 0.12 {}
 N 1300 330 1300 420 {lab=VSS}
 N 1300 300 1325 300 {lab=VSS}
 N 1325 300 1325 420 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -300 0 0 {name=MDP l=0.26u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {4u/0.26u ng=2: VBP diode, two 2u fingers of the cell's P source} 1325 -310 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 -300 0 0 {name=MDP l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2u/0.26u: VBP diode, one 2u finger of the cell's P source (8u ng=4): 4x} 1325 -310 0 0 0.12 0.12 {}
 N 1300 -330 1300 -420 {lab=VDD}
 N 1300 -300 1325 -300 {lab=VDD}
 N 1325 -300 1325 -420 {lab=VDD}
@@ -164,12 +164,12 @@ N 1240 -300 1240 -230 {lab=VBP}
 N 1240 -230 1300 -230 {lab=VBP}
 N 1300 -230 1640 -230 {lab=VBP}
 N 1640 -230 1700 -230 {lab=VBP}
-C {sg13g2_pr/rhigh.sym} 1440 -100 0 0 {name=R1 w=0.5u l=38u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {0.5u/38u rhigh: VREFH = 0.62 VDD} 1470 -110 0 0 0.12 0.12 {}
-C {sg13g2_pr/rhigh.sym} 1440 40 0 0 {name=R2 w=0.5u l=32u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {0.5u/32u: VREFL = 0.30 VDD} 1470 30 0 0 0.12 0.12 {}
-C {sg13g2_pr/rhigh.sym} 1440 180 0 0 {name=R3 w=0.5u l=30u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {0.5u/30u; ~9 uA through the three} 1470 170 0 0 0.12 0.12 {}
+C {sg13g2_pr/rhigh.sym} 1440 -100 0 0 {name=R1 w=0.5u l=114u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {0.5u/114u rhigh: VREFH = 0.62 VDD} 1470 -110 0 0 0.12 0.12 {}
+C {sg13g2_pr/rhigh.sym} 1440 40 0 0 {name=R2 w=0.5u l=96u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {0.5u/96u: VREFL = 0.30 VDD} 1470 30 0 0 0.12 0.12 {}
+C {sg13g2_pr/rhigh.sym} 1440 180 0 0 {name=R3 w=0.5u l=90u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {0.5u/90u; ~3 uA through the three} 1470 170 0 0 0.12 0.12 {}
 N 1440 -130 1440 -420 {lab=VDD}
 N 1440 -70 1440 10 {lab=VREFH}
 N 1440 70 1440 150 {lab=VREFL}

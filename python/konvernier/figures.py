@@ -2,9 +2,11 @@
 
 Definitions (konvernier architecture, section 8):
 - code error: max over the events of |code - t/LSB + mean(t/LSB - code)|, t from the TZ edge;
-- LSB fit: the fine LSB, a least-squares slope of interval against code. One common slope is
-  fitted with a separate intercept for each coarse segment (the tap that SEL names), so that a
-  step at the coarse seam does not enter the fitted fine LSB;
+- LSB fit: the fine LSB, the least-squares slope of the START lead over STOP at each Vernier stage's
+  arbiter inputs against the stage index, pooled over the events with an intercept for each event
+  (finding R3: the lead falls by one LSB a stage, and dozens of analogue leads resolve it where a
+  few quantised codes cannot); lsb_fit_codes, the slope of interval against code with an intercept
+  for each coarse segment, stays as a cross-check;
 - DNL, INL: from the code density of a uniform input; INL less its best straight line.
 """
 import numpy as np
@@ -22,7 +24,38 @@ def code_error(codes, t_ps, lsb_ps=LSB_PS):
     return float(np.max(np.abs(err)))
 
 
-def lsb_fit(t_ps, codes, segments=None):
+def lsb_fit(leads_ps):
+    """Fitted fine LSB in ps from the START lead over STOP at the stages' arbiter inputs.
+
+    leads_ps: one row per event, one column per stage (stage 1 first); NaN where an edge was not
+    seen. The lead at stage k is r - k LSB (+ a constant): the fit is one common slope with an
+    intercept for each event, and the LSB is minus that slope.
+    """
+    a = np.asarray(leads_ps, dtype=float)
+    if a.ndim != 2 or a.shape[1] < 2:
+        raise ValueError("leads need one row an event and at least two stages")
+    rows, cols, y = [], [], []
+    n_ev, n_st = a.shape
+    for e in range(n_ev):
+        for k in range(n_st):
+            if np.isfinite(a[e, k]):
+                rows.append(e)
+                cols.append(k + 1)
+                y.append(a[e, k])
+    used = sorted(set(rows))
+    if not used or len(y) < len(used) + 1:
+        raise ValueError("too few leads to fit a slope")
+    m = np.zeros((len(y), 1 + len(used)))
+    m[:, 0] = cols
+    for i, e in enumerate(rows):
+        m[i, 1 + used.index(e)] = 1.0
+    if np.linalg.matrix_rank(m) < m.shape[1]:
+        raise ValueError("the leads leave the slope undetermined (each event needs two stages)")
+    coef, *_ = np.linalg.lstsq(m, np.asarray(y), rcond=None)
+    return float(-coef[0])
+
+
+def lsb_fit_codes(t_ps, codes, segments=None):
     """Fitted fine LSB in ps: slope of t against code, one intercept for each coarse segment.
 
     segments: the coarse segment of each event (e.g. the selected tap); one segment when None.

@@ -164,3 +164,70 @@ locks; at ff_cold the range runs below 0.6 (0.525 fast, 0.476 slow) and lock tak
 the pump buffer has 52.6° at ff_cold; under mismatch the static phase errors reach 17 ps, since the
 starving devices are 1-2 um² (signoff run before this submission; every miss on signoff/pending).
 Next: a current range that tracks VDD and VT, matching carried as the second review's case 3 asks.
+
+## Issue 6: corners and mismatch, the Vernier line drawn
+
+### delay_cell: two starved inverters in series cannot hold the range at ss (R2)
+Cause: in this process a minimum inverter is ~26 ps at tt (FO1), ~40 ps at ss_cold. A cell of two
+starved inverters has two such unstarved delays in series: with the first cut's sizes the cell was
+90 ps (tt) and 140 ps (ss) at full current; an N-only starved variant (each inverter starved on its
+falling edge, its rising edge a plain P) still had 61 / 96 / 41 ps (tt / ss_cold / ff_cold) of
+unstarved delay against the 125 ps it must lock to, so the current a lock needs varied 3 : 1 over the
+corners (scratch runs: a ten-cell chain on an ideal bias, delay against current at each corner).
+No fixed current ratio could keep 1.0 inside 0.6-1.4 at ss and ff at once.
+Fix: one starved stage a cell, pseudo-differential: two starved inverters on complementary rails
+(OUTP = not INN, OUTN = not INP), each starved both ways, coupled by a keeper starved at a quarter
+of the cell current. The unstarved part halves (t_u ~48 / 74 / 33 ps) and at a fixed current the
+delay moved +-6 % over the corners; every tap edge is one rail's P-starved rise beside the other's
+N-starved fall, so duty is kept. Each line, the event path's R chain, the Vernier's STARTV/STOP and
+the sequencer's delays enter through a splitter (gate_inv).
+
+### delay_bias: a current ratio alone left the slow corners at the fast end (attempts recorded)
+Cause: even the one-stage cell needs ~1.5x more current at ss than at tt for 125 ps (its unstarved
+delay is 0.6 of the cell there), and ~1x at ff_cold. Attempts: (1) a fixed IBIAS ratio: ss_hot and
+ss_cold could not reach 1.0 (range 1.02-1.44 at 1.5x tt's current ratio: range bench, scratch);
+(2) a linear speed-sensor subtraction I = A - B S (S the current of a min-length NMOS with its gate
+at VDD: 0.58x at ss, 1.5x at ff_cold): the ss boost it can give drives ff_cold's current to zero;
+(3) a weak-inversion translinear divider IBIAS^2/S: weak-inversion DIBL in this kit (+45 % from
+0.3 to 0.7 V of drain at L = 1 um, ss_cold) spoilt the product; ss_cold read 1.24x where 1.73x was
+meant. Fix: I_T = A - S/16 + 2 max(0, I_c - 3S/8): a fixed share less a mild cut at fast corners,
+plus a boost where the sensor reads slower than a knee set under its typical value (bias_mirror).
+The range bench then put every lock point between 0.36 and 0.64 of its range (schematic cell).
+
+### Pseudo-differential line: a pulse shorter than the cell's swing collapses
+Cause: at 1 GHz a single starved stage must finish its swing in half a period; at low current
+(~200 ps a cell) the pulses narrowed cell by cell and vanished (range runs at VCTRL = 0 with a
+3.5x current ratio). Fix: a current ratio of 2.2 (the slow end ~1.2-1.35 of the lock delay).
+
+### delay_bias: the Vernier's bias copy drifted with the Vernier's own switching
+Cause: the Vernier and the event path sit on copies of VBN, VBP through a resistor, so that their
+~5 pF of gates stay out of the DLL loop; through 100 kOhm the switching cells' gate-drain charge
+pushed VBNV 10-12 mV above VBN within 11 ns (cell bench), a 5 % faster Vernier cell. Fix: 10 kOhm
+(~50 ns with the Vernier's gates, still outside the loop's ~7 ns).
+
+### lock bench: 17.7 minutes a run with the whole circuit
+Cause: 2000 PSP transistors at ~9 us an evaluation (ngspice's accounting: 90 % of the time in the
+matrix load), ~3 Newton iterations every 14 ps. Fix: the lock bench and convert's lock half run
+the DLLs with their tap loads (spice/dlls_loaded.spice): 8.9 minutes; KLU 8.1 minutes. A 40 ps
+step limit made the fast phase error read -14 ps: the 20 ps limit stays.
+
+### cell bench: the Vernier line driven from the DLL line's clock
+Cause: a one-shot generator appended the Vernier line to the deck before the source it was meant
+to take was renamed: the first Vernier cell's INP was the 1 GHz clock, its INN the event-rate
+edge's complement, and the line looked like a common-mode latch (both rails high). Fix: the
+instances take the Vernier source; noted because it looked like a
+circuit fault (a common-mode state of the pseudo-differential line) and took an hour to trace.
+
+### Vernier line layout (helpers' notes)
+- The kit's schematic devices default to pre_layout=1 (estimated junction and contact parasitics),
+  extracted devices are pre_layout=0 plus Magic's wiring: an extracted cell ran 15 % faster than
+  the schematic one. Fix: delay_cell itself is drawn and listed with its layout, so the DLL lines,
+  the event path and the Vernier all simulate the same extracted unit.
+- The Vernier's inter-unit wiring (1.86 fF a unit on each rail) made its cells 16 % slower than a
+  bare drawn unit. Fix: tools/wire_loads.py reads the line's extraction and writes
+  spice/dll_wire_loads.spice; the DLL lines carry those loads on every net pair (delta within
+  -0.18 .. +0.16 % at tt, ss_cold, ff_cold in the vline bench).
+- Loads to ground only overshot (delta -0.94 %): the couplings to nets that switch with them are
+  kept as couplings.
+- GDS implants, via enclosures, M2 notches, gate-to-tap spacing, well enclosure at the line ends:
+  DRC faults met and fixed while drawing (layout/vernier_line.tcl's comments give the rules used).
