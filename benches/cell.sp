@@ -3,7 +3,7 @@ cell: the DLL cell and the Vernier cell: delay at both control rails, scatter of
 * (a splitter, a start cell, cells 1..10, a dummy) with the lines' estimated wire loads, each tap
 * loaded as a line tap is (a 0.5u/1u gate
 * for the sampler's or mux's input, an output buffer, 4 fF of wire: estimates as in the range bench);
-* and, on the 10 kOhm copies VBNV/VBPV, a line of twelve Vernier cells (four delay_cell units in
+* and, on the 10 kOhm copies VBNV/VBPV, a line of twelve Vernier cells (two delay_cell units in
 * parallel each, as in vernier_stage), each joined tap loaded by an arbiter input, driven as it
 * runs: an edge pair every 8 ns (the event rate), rising at 2, 10 and 18 ns.
 * Cell 5 of the DLL line has its own supply: its charge per cycle at 1 GHz is the cell's energy.
@@ -88,114 +88,68 @@ cwd10 dt10 0 4f
 xgd11 dt11 gd11 vdd 0 gate_inv wn=0.5u wp=1u
 xod11 dt11 od11 vdd 0 out_buffer
 cwd11 dt11 0 4f
-* the Vernier line: its splitter as in vernier_line, then twelve cells of four units
+* the Vernier line: its splitter as in vernier_line, then twelve cells of two units
 vev lv 0 pulse(0 {vdd} 2n 40p 40p 3.96n 8n)
 xvsp lv lgv vdd 0 gate_inv wn=1u wp=2u
 xv0u1 lv lgv v0p v0n vt0 vbnv vbpv vdd 0 delay_cell
 xv0u2 lv lgv v0p v0n vt0 vbnv vbpv vdd 0 delay_cell
-xv0u3 lv lgv v0p v0n vt0 vbnv vbpv vdd 0 delay_cell
-xv0u4 lv lgv v0p v0n vt0 vbnv vbpv vdd 0 delay_cell
 xva0 vt0 0 vq0 vqb0 vdd 0 arbiter
 xv1u1 v0p v0n v1p v1n vt1 vbnv vbpv vdd 0 delay_cell
 xv1u2 v0p v0n v1p v1n vt1 vbnv vbpv vdd 0 delay_cell
-xv1u3 v0p v0n v1p v1n vt1 vbnv vbpv vdd 0 delay_cell
-xv1u4 v0p v0n v1p v1n vt1 vbnv vbpv vdd 0 delay_cell
 xva1 vt1 0 vq1 vqb1 vdd 0 arbiter
 xv2u1 v1p v1n v2p v2n vt2 vbnv vbpv vdd 0 delay_cell
 xv2u2 v1p v1n v2p v2n vt2 vbnv vbpv vdd 0 delay_cell
-xv2u3 v1p v1n v2p v2n vt2 vbnv vbpv vdd 0 delay_cell
-xv2u4 v1p v1n v2p v2n vt2 vbnv vbpv vdd 0 delay_cell
 xva2 vt2 0 vq2 vqb2 vdd 0 arbiter
 xv3u1 v2p v2n v3p v3n vt3 vbnv vbpv vdd 0 delay_cell
 xv3u2 v2p v2n v3p v3n vt3 vbnv vbpv vdd 0 delay_cell
-xv3u3 v2p v2n v3p v3n vt3 vbnv vbpv vdd 0 delay_cell
-xv3u4 v2p v2n v3p v3n vt3 vbnv vbpv vdd 0 delay_cell
 xva3 vt3 0 vq3 vqb3 vdd 0 arbiter
 xv4u1 v3p v3n v4p v4n vt4 vbnv vbpv vdd 0 delay_cell
 xv4u2 v3p v3n v4p v4n vt4 vbnv vbpv vdd 0 delay_cell
-xv4u3 v3p v3n v4p v4n vt4 vbnv vbpv vdd 0 delay_cell
-xv4u4 v3p v3n v4p v4n vt4 vbnv vbpv vdd 0 delay_cell
 xva4 vt4 0 vq4 vqb4 vdd 0 arbiter
 xv5u1 v4p v4n v5p v5n vt5 vbnv vbpv vdd 0 delay_cell
 xv5u2 v4p v4n v5p v5n vt5 vbnv vbpv vdd 0 delay_cell
-xv5u3 v4p v4n v5p v5n vt5 vbnv vbpv vdd 0 delay_cell
-xv5u4 v4p v4n v5p v5n vt5 vbnv vbpv vdd 0 delay_cell
 xva5 vt5 0 vq5 vqb5 vdd 0 arbiter
 xv6u1 v5p v5n v6p v6n vt6 vbnv vbpv vdd 0 delay_cell
 xv6u2 v5p v5n v6p v6n vt6 vbnv vbpv vdd 0 delay_cell
-xv6u3 v5p v5n v6p v6n vt6 vbnv vbpv vdd 0 delay_cell
-xv6u4 v5p v5n v6p v6n vt6 vbnv vbpv vdd 0 delay_cell
 xva6 vt6 0 vq6 vqb6 vdd 0 arbiter
 xv7u1 v6p v6n v7p v7n vt7 vbnv vbpv vdd 0 delay_cell
 xv7u2 v6p v6n v7p v7n vt7 vbnv vbpv vdd 0 delay_cell
-xv7u3 v6p v6n v7p v7n vt7 vbnv vbpv vdd 0 delay_cell
-xv7u4 v6p v6n v7p v7n vt7 vbnv vbpv vdd 0 delay_cell
 xva7 vt7 0 vq7 vqb7 vdd 0 arbiter
 xv8u1 v7p v7n v8p v8n vt8 vbnv vbpv vdd 0 delay_cell
 xv8u2 v7p v7n v8p v8n vt8 vbnv vbpv vdd 0 delay_cell
-xv8u3 v7p v7n v8p v8n vt8 vbnv vbpv vdd 0 delay_cell
-xv8u4 v7p v7n v8p v8n vt8 vbnv vbpv vdd 0 delay_cell
 xva8 vt8 0 vq8 vqb8 vdd 0 arbiter
 xv9u1 v8p v8n v9p v9n vt9 vbnv vbpv vdd 0 delay_cell
 xv9u2 v8p v8n v9p v9n vt9 vbnv vbpv vdd 0 delay_cell
-xv9u3 v8p v8n v9p v9n vt9 vbnv vbpv vdd 0 delay_cell
-xv9u4 v8p v8n v9p v9n vt9 vbnv vbpv vdd 0 delay_cell
 xva9 vt9 0 vq9 vqb9 vdd 0 arbiter
 xv10u1 v9p v9n v10p v10n vt10 vbnv vbpv vdd 0 delay_cell
 xv10u2 v9p v9n v10p v10n vt10 vbnv vbpv vdd 0 delay_cell
-xv10u3 v9p v9n v10p v10n vt10 vbnv vbpv vdd 0 delay_cell
-xv10u4 v9p v9n v10p v10n vt10 vbnv vbpv vdd 0 delay_cell
 xva10 vt10 0 vq10 vqb10 vdd 0 arbiter
 xv11u1 v10p v10n v11p v11n vt11 vbnv vbpv vdd 0 delay_cell
 xv11u2 v10p v10n v11p v11n vt11 vbnv vbpv vdd 0 delay_cell
-xv11u3 v10p v10n v11p v11n vt11 vbnv vbpv vdd 0 delay_cell
-xv11u4 v10p v10n v11p v11n vt11 vbnv vbpv vdd 0 delay_cell
 xva11 vt11 0 vq11 vqb11 vdd 0 arbiter
-* each Vernier unit carries the same estimated wire load as a line cell (four a cell)
+* each Vernier unit carries the same estimated wire load as a line cell (two a cell)
 xwv0u1 v0p v0n v1p v1n 0 dll_wire_load
 xwv0u2 v0p v0n v1p v1n 0 dll_wire_load
-xwv0u3 v0p v0n v1p v1n 0 dll_wire_load
-xwv0u4 v0p v0n v1p v1n 0 dll_wire_load
 xwv1u1 v1p v1n v2p v2n 0 dll_wire_load
 xwv1u2 v1p v1n v2p v2n 0 dll_wire_load
-xwv1u3 v1p v1n v2p v2n 0 dll_wire_load
-xwv1u4 v1p v1n v2p v2n 0 dll_wire_load
 xwv2u1 v2p v2n v3p v3n 0 dll_wire_load
 xwv2u2 v2p v2n v3p v3n 0 dll_wire_load
-xwv2u3 v2p v2n v3p v3n 0 dll_wire_load
-xwv2u4 v2p v2n v3p v3n 0 dll_wire_load
 xwv3u1 v3p v3n v4p v4n 0 dll_wire_load
 xwv3u2 v3p v3n v4p v4n 0 dll_wire_load
-xwv3u3 v3p v3n v4p v4n 0 dll_wire_load
-xwv3u4 v3p v3n v4p v4n 0 dll_wire_load
 xwv4u1 v4p v4n v5p v5n 0 dll_wire_load
 xwv4u2 v4p v4n v5p v5n 0 dll_wire_load
-xwv4u3 v4p v4n v5p v5n 0 dll_wire_load
-xwv4u4 v4p v4n v5p v5n 0 dll_wire_load
 xwv5u1 v5p v5n v6p v6n 0 dll_wire_load
 xwv5u2 v5p v5n v6p v6n 0 dll_wire_load
-xwv5u3 v5p v5n v6p v6n 0 dll_wire_load
-xwv5u4 v5p v5n v6p v6n 0 dll_wire_load
 xwv6u1 v6p v6n v7p v7n 0 dll_wire_load
 xwv6u2 v6p v6n v7p v7n 0 dll_wire_load
-xwv6u3 v6p v6n v7p v7n 0 dll_wire_load
-xwv6u4 v6p v6n v7p v7n 0 dll_wire_load
 xwv7u1 v7p v7n v8p v8n 0 dll_wire_load
 xwv7u2 v7p v7n v8p v8n 0 dll_wire_load
-xwv7u3 v7p v7n v8p v8n 0 dll_wire_load
-xwv7u4 v7p v7n v8p v8n 0 dll_wire_load
 xwv8u1 v8p v8n v9p v9n 0 dll_wire_load
 xwv8u2 v8p v8n v9p v9n 0 dll_wire_load
-xwv8u3 v8p v8n v9p v9n 0 dll_wire_load
-xwv8u4 v8p v8n v9p v9n 0 dll_wire_load
 xwv9u1 v9p v9n v10p v10n 0 dll_wire_load
 xwv9u2 v9p v9n v10p v10n 0 dll_wire_load
-xwv9u3 v9p v9n v10p v10n 0 dll_wire_load
-xwv9u4 v9p v9n v10p v10n 0 dll_wire_load
 xwv10u1 v10p v10n v11p v11n 0 dll_wire_load
 xwv10u2 v10p v10n v11p v11n 0 dll_wire_load
-xwv10u3 v10p v10n v11p v11n 0 dll_wire_load
-xwv10u4 v10p v10n v11p v11n 0 dll_wire_load
 .save v(dt0) v(dt1) v(dt2) v(dt3) v(dt4) v(dt5) v(dt6) v(dt7) v(dt8) v(dt9) v(dt10) v(dt11) v(vt0) v(vt1) v(vt2) v(vt3) v(vt4) v(vt5) v(vt6) v(vt7) v(vt8) v(vt9) v(vt10) v(vt11) v(vbn) v(vbp) v(vbnv) v(vc) i(vddm) v(vdd)
 .options method=gear
 .tran 10p 24n

@@ -1,13 +1,13 @@
-vline: the drawn Vernier line alone, extracted, at ideal biases; its cells against the drawn delay_cell
+vline: the drawn Vernier line alone, extracted, at ideal biases; its cells against the DLL lines' cell
 * The error budget's delta (docs/error-budget.md, sections 2 and 6): the common delay offset of the
 * Vernier cells against the DLL cells, at most 0.3 %; 8*delta LSB lands on every coarse seam. Both
 * sides are extracted layout (signoff/vernier_line.toml lists delay_cell and vernier_line): the line
-* with its four units a cell and the wiring between them, the DLL cell as one drawn unit in the line
+* with its two units a cell and the wiring between them, the DLL cell as one drawn unit in the line
 * context the DLL lines give it (it drives one cell's input pair and its own tap buffer, whose output
-* carries 2 fF; 0 to 16 fF moved the cell delay by under 0.01 ps at tt). The DLL lines' SPICE carries
-* no wire load between its cells yet, so neither does the reference chain that the row reads; a second
-* pair of chains carries the loads that tools/wire_loads.py proposes for the DLL lines (the generated
-* spice/dll_wire_loads.spice), to show what the row would read once the DLL lines carry them.
+* carries 2 fF; 0 to 16 fF moved the cell delay by under 0.01 ps at tt), with the wire loads that the
+* DLL lines' SPICE carries on every net pair (dll_wire_load, generated into spice/dll_wire_loads.spice
+* by tools/wire_loads.py from this line's extraction): those chains are the row's reference. A second
+* pair of chains, the bare drawn unit, shows what the line's wiring adds.
 * Ideal biases: a current I into an N diode and a P diode sized as the starving sources (MANS
 * 4u/0.26u ng=2, MAS 8u/0.26u ng=4), so each starving source of a cell mirrors I.
 * Run 1 finds the biases for the fast DLL's cell delay (125 ps) and the slow DLL's (140.625 ps): nine
@@ -16,11 +16,12 @@ vline: the drawn Vernier line alone, extracted, at ideal biases; its cells again
 * bracketing leaves the bias unset and run 2 without a figure). Run 2 holds VBNF, VBPF and VBNS, VBPS
 * there (ideal sources; the search chains keep their currents, since diodes left without one made the
 * operating point fail at ss_cold) and sends START, then STOP 5.5 LSB later,
-* into the line, beside two reference chains of eight drawn cells on the same biases.
+* into the line, beside four chains of eight drawn cells on the same biases (slow and fast, loaded
+* and bare). The search chains carry the wire loads too, as a DLL line's cells do when it locks.
 * Cell delays: the mean of the true rail's rise and the complement's fall at half supply, over
-* stages 2 to 8 of the line (SP2..SP9, FP2..FP9) and cells 4 to 7 of a reference chain.
-* Figures: delta_pct, the larger of the slow and fast cells' offsets (line over chain, less one);
-* delta_slow_pct, delta_fast_pct; loaded_slow_pct, loaded_fast_pct, the same against the loaded
+* stages 2 to 8 of the line (SP2..SP9, FP2..FP9) and cells 4 to 7 of a chain.
+* Figures: delta_pct, the larger of the slow and fast cells' offsets (line over loaded chain, less
+* one); delta_slow_pct, delta_fast_pct; bare_slow_pct, bare_fast_pct, the same against the bare
 * chains; dslow_ps, dfast_ps (the line's cells), iset_fast_ua, iset_slow_ua,
 * vbnf_v, vbpf_v, vbns_v, vbps_v; lsb_ps, the mean step of the START lead at the arbiter inputs (ST
 * against FS) over stages 1 to 10, step_min_ps, step_max_ps, its extremes; ft_ones, the arbiters that
@@ -36,41 +37,42 @@ vbps vbps 0 0.55
 vbnf vbnf 0 0.55
 vbpf vbpf 0 0.55
 xdut startv stop ft0 ft1 ft2 ft3 ft4 ft5 ft6 ft7 ft8 ft9 send fend vbns vbps vbnf vbpf vdd 0 vernier_line
-* reference chains on the line's biases
-xs1 inp inn sp1 sn1 st1 vbns vbps vdd 0 delay_cell
-cst1 st1 0 2f
-xs2 sp1 sn1 sp2 sn2 st2 vbns vbps vdd 0 delay_cell
-cst2 st2 0 2f
-xs3 sp2 sn2 sp3 sn3 st3 vbns vbps vdd 0 delay_cell
-cst3 st3 0 2f
-xs4 sp3 sn3 sp4 sn4 st4 vbns vbps vdd 0 delay_cell
-cst4 st4 0 2f
-xs5 sp4 sn4 sp5 sn5 st5 vbns vbps vdd 0 delay_cell
-cst5 st5 0 2f
-xs6 sp5 sn5 sp6 sn6 st6 vbns vbps vdd 0 delay_cell
-cst6 st6 0 2f
-xs7 sp6 sn6 sp7 sn7 st7 vbns vbps vdd 0 delay_cell
-cst7 st7 0 2f
-xs8 sp7 sn7 sp8 sn8 st8 vbns vbps vdd 0 delay_cell
-cst8 st8 0 2f
-xf1 inp inn fp1 fn1 ft1 vbnf vbpf vdd 0 delay_cell
-cft1 ft1 0 2f
-xf2 fp1 fn1 fp2 fn2 ft2 vbnf vbpf vdd 0 delay_cell
-cft2 ft2 0 2f
-xf3 fp2 fn2 fp3 fn3 ft3 vbnf vbpf vdd 0 delay_cell
-cft3 ft3 0 2f
-xf4 fp3 fn3 fp4 fn4 ft4 vbnf vbpf vdd 0 delay_cell
-cft4 ft4 0 2f
-xf5 fp4 fn4 fp5 fn5 ft5 vbnf vbpf vdd 0 delay_cell
-cft5 ft5 0 2f
-xf6 fp5 fn5 fp6 fn6 ft6 vbnf vbpf vdd 0 delay_cell
-cft6 ft6 0 2f
-xf7 fp6 fn6 fp7 fn7 ft7 vbnf vbpf vdd 0 delay_cell
-cft7 ft7 0 2f
-xf8 fp7 fn7 fp8 fn8 ft8 vbnf vbpf vdd 0 delay_cell
-cft8 ft8 0 2f
-* the same chains carrying the wire loads proposed for the DLL lines (dll_wire_load on each net pair,
-* generated into spice/dll_wire_loads.spice by tools/wire_loads.py from this layout's extraction)
+* bare chains on the line's biases: the drawn unit without wire loads (taps sbt, fbt: the line's
+* outputs are ft0 .. ft9)
+xs1 inp inn sp1 sn1 sbt1 vbns vbps vdd 0 delay_cell
+csbt1 sbt1 0 2f
+xs2 sp1 sn1 sp2 sn2 sbt2 vbns vbps vdd 0 delay_cell
+csbt2 sbt2 0 2f
+xs3 sp2 sn2 sp3 sn3 sbt3 vbns vbps vdd 0 delay_cell
+csbt3 sbt3 0 2f
+xs4 sp3 sn3 sp4 sn4 sbt4 vbns vbps vdd 0 delay_cell
+csbt4 sbt4 0 2f
+xs5 sp4 sn4 sp5 sn5 sbt5 vbns vbps vdd 0 delay_cell
+csbt5 sbt5 0 2f
+xs6 sp5 sn5 sp6 sn6 sbt6 vbns vbps vdd 0 delay_cell
+csbt6 sbt6 0 2f
+xs7 sp6 sn6 sp7 sn7 sbt7 vbns vbps vdd 0 delay_cell
+csbt7 sbt7 0 2f
+xs8 sp7 sn7 sp8 sn8 sbt8 vbns vbps vdd 0 delay_cell
+csbt8 sbt8 0 2f
+xf1 inp inn fp1 fn1 fbt1 vbnf vbpf vdd 0 delay_cell
+cfbt1 fbt1 0 2f
+xf2 fp1 fn1 fp2 fn2 fbt2 vbnf vbpf vdd 0 delay_cell
+cfbt2 fbt2 0 2f
+xf3 fp2 fn2 fp3 fn3 fbt3 vbnf vbpf vdd 0 delay_cell
+cfbt3 fbt3 0 2f
+xf4 fp3 fn3 fp4 fn4 fbt4 vbnf vbpf vdd 0 delay_cell
+cfbt4 fbt4 0 2f
+xf5 fp4 fn4 fp5 fn5 fbt5 vbnf vbpf vdd 0 delay_cell
+cfbt5 fbt5 0 2f
+xf6 fp5 fn5 fp6 fn6 fbt6 vbnf vbpf vdd 0 delay_cell
+cfbt6 fbt6 0 2f
+xf7 fp6 fn6 fp7 fn7 fbt7 vbnf vbpf vdd 0 delay_cell
+cfbt7 fbt7 0 2f
+xf8 fp7 fn7 fp8 fn8 fbt8 vbnf vbpf vdd 0 delay_cell
+cfbt8 fbt8 0 2f
+* the row's reference: the same chains carrying the DLL lines' wire loads (dll_wire_load on each net
+* pair, as spice/fast_line.spice and spice/slow_line.spice carry it)
 .include $ROOT/spice/dll_wire_loads.spice
 xws1 inp inn wsp1 wsn1 wst1 vbns vbps vdd 0 delay_cell
 cwst1 wst1 0 2f
@@ -120,7 +122,7 @@ xwlf5 wfp5 wfn5 wfp6 wfn6 0 dll_wire_load
 xwlf6 wfp6 wfn6 wfp7 wfn7 0 dll_wire_load
 xwlf7 wfp7 wfn7 wfp8 wfn8 0 dll_wire_load
 xwlf8 wfp8 wfn8 0 0 0 dll_wire_load
-* bias search: six drawn cells a chain, I = 50 + 15 k uA (k = 0 ... 8)
+* bias search: six drawn cells a chain with the DLL lines' wire loads, I = 50 + 15 k uA (k = 0 ... 8)
 ib0 vdd bn0 50u
 xdn0 bn0 bn0 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
 ip0 bp0 0 50u
@@ -137,6 +139,12 @@ xc5k0 p4k0 n4k0 p5k0 n5k0 t5k0 bn0 bp0 vdd 0 delay_cell
 ct5k0 t5k0 0 2f
 xc6k0 p5k0 n5k0 p6k0 n6k0 t6k0 bn0 bp0 vdd 0 delay_cell
 ct6k0 t6k0 0 2f
+xwl1k0 p1k0 n1k0 p2k0 n2k0 0 dll_wire_load
+xwl2k0 p2k0 n2k0 p3k0 n3k0 0 dll_wire_load
+xwl3k0 p3k0 n3k0 p4k0 n4k0 0 dll_wire_load
+xwl4k0 p4k0 n4k0 p5k0 n5k0 0 dll_wire_load
+xwl5k0 p5k0 n5k0 p6k0 n6k0 0 dll_wire_load
+xwl6k0 p6k0 n6k0 0 0 0 dll_wire_load
 ib1 vdd bn1 65u
 xdn1 bn1 bn1 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
 ip1 bp1 0 65u
@@ -153,6 +161,12 @@ xc5k1 p4k1 n4k1 p5k1 n5k1 t5k1 bn1 bp1 vdd 0 delay_cell
 ct5k1 t5k1 0 2f
 xc6k1 p5k1 n5k1 p6k1 n6k1 t6k1 bn1 bp1 vdd 0 delay_cell
 ct6k1 t6k1 0 2f
+xwl1k1 p1k1 n1k1 p2k1 n2k1 0 dll_wire_load
+xwl2k1 p2k1 n2k1 p3k1 n3k1 0 dll_wire_load
+xwl3k1 p3k1 n3k1 p4k1 n4k1 0 dll_wire_load
+xwl4k1 p4k1 n4k1 p5k1 n5k1 0 dll_wire_load
+xwl5k1 p5k1 n5k1 p6k1 n6k1 0 dll_wire_load
+xwl6k1 p6k1 n6k1 0 0 0 dll_wire_load
 ib2 vdd bn2 80u
 xdn2 bn2 bn2 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
 ip2 bp2 0 80u
@@ -169,6 +183,12 @@ xc5k2 p4k2 n4k2 p5k2 n5k2 t5k2 bn2 bp2 vdd 0 delay_cell
 ct5k2 t5k2 0 2f
 xc6k2 p5k2 n5k2 p6k2 n6k2 t6k2 bn2 bp2 vdd 0 delay_cell
 ct6k2 t6k2 0 2f
+xwl1k2 p1k2 n1k2 p2k2 n2k2 0 dll_wire_load
+xwl2k2 p2k2 n2k2 p3k2 n3k2 0 dll_wire_load
+xwl3k2 p3k2 n3k2 p4k2 n4k2 0 dll_wire_load
+xwl4k2 p4k2 n4k2 p5k2 n5k2 0 dll_wire_load
+xwl5k2 p5k2 n5k2 p6k2 n6k2 0 dll_wire_load
+xwl6k2 p6k2 n6k2 0 0 0 dll_wire_load
 ib3 vdd bn3 95u
 xdn3 bn3 bn3 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
 ip3 bp3 0 95u
@@ -185,6 +205,12 @@ xc5k3 p4k3 n4k3 p5k3 n5k3 t5k3 bn3 bp3 vdd 0 delay_cell
 ct5k3 t5k3 0 2f
 xc6k3 p5k3 n5k3 p6k3 n6k3 t6k3 bn3 bp3 vdd 0 delay_cell
 ct6k3 t6k3 0 2f
+xwl1k3 p1k3 n1k3 p2k3 n2k3 0 dll_wire_load
+xwl2k3 p2k3 n2k3 p3k3 n3k3 0 dll_wire_load
+xwl3k3 p3k3 n3k3 p4k3 n4k3 0 dll_wire_load
+xwl4k3 p4k3 n4k3 p5k3 n5k3 0 dll_wire_load
+xwl5k3 p5k3 n5k3 p6k3 n6k3 0 dll_wire_load
+xwl6k3 p6k3 n6k3 0 0 0 dll_wire_load
 ib4 vdd bn4 110u
 xdn4 bn4 bn4 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
 ip4 bp4 0 110u
@@ -201,6 +227,12 @@ xc5k4 p4k4 n4k4 p5k4 n5k4 t5k4 bn4 bp4 vdd 0 delay_cell
 ct5k4 t5k4 0 2f
 xc6k4 p5k4 n5k4 p6k4 n6k4 t6k4 bn4 bp4 vdd 0 delay_cell
 ct6k4 t6k4 0 2f
+xwl1k4 p1k4 n1k4 p2k4 n2k4 0 dll_wire_load
+xwl2k4 p2k4 n2k4 p3k4 n3k4 0 dll_wire_load
+xwl3k4 p3k4 n3k4 p4k4 n4k4 0 dll_wire_load
+xwl4k4 p4k4 n4k4 p5k4 n5k4 0 dll_wire_load
+xwl5k4 p5k4 n5k4 p6k4 n6k4 0 dll_wire_load
+xwl6k4 p6k4 n6k4 0 0 0 dll_wire_load
 ib5 vdd bn5 125u
 xdn5 bn5 bn5 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
 ip5 bp5 0 125u
@@ -217,6 +249,12 @@ xc5k5 p4k5 n4k5 p5k5 n5k5 t5k5 bn5 bp5 vdd 0 delay_cell
 ct5k5 t5k5 0 2f
 xc6k5 p5k5 n5k5 p6k5 n6k5 t6k5 bn5 bp5 vdd 0 delay_cell
 ct6k5 t6k5 0 2f
+xwl1k5 p1k5 n1k5 p2k5 n2k5 0 dll_wire_load
+xwl2k5 p2k5 n2k5 p3k5 n3k5 0 dll_wire_load
+xwl3k5 p3k5 n3k5 p4k5 n4k5 0 dll_wire_load
+xwl4k5 p4k5 n4k5 p5k5 n5k5 0 dll_wire_load
+xwl5k5 p5k5 n5k5 p6k5 n6k5 0 dll_wire_load
+xwl6k5 p6k5 n6k5 0 0 0 dll_wire_load
 ib6 vdd bn6 140u
 xdn6 bn6 bn6 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
 ip6 bp6 0 140u
@@ -233,6 +271,12 @@ xc5k6 p4k6 n4k6 p5k6 n5k6 t5k6 bn6 bp6 vdd 0 delay_cell
 ct5k6 t5k6 0 2f
 xc6k6 p5k6 n5k6 p6k6 n6k6 t6k6 bn6 bp6 vdd 0 delay_cell
 ct6k6 t6k6 0 2f
+xwl1k6 p1k6 n1k6 p2k6 n2k6 0 dll_wire_load
+xwl2k6 p2k6 n2k6 p3k6 n3k6 0 dll_wire_load
+xwl3k6 p3k6 n3k6 p4k6 n4k6 0 dll_wire_load
+xwl4k6 p4k6 n4k6 p5k6 n5k6 0 dll_wire_load
+xwl5k6 p5k6 n5k6 p6k6 n6k6 0 dll_wire_load
+xwl6k6 p6k6 n6k6 0 0 0 dll_wire_load
 ib7 vdd bn7 155u
 xdn7 bn7 bn7 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
 ip7 bp7 0 155u
@@ -249,6 +293,12 @@ xc5k7 p4k7 n4k7 p5k7 n5k7 t5k7 bn7 bp7 vdd 0 delay_cell
 ct5k7 t5k7 0 2f
 xc6k7 p5k7 n5k7 p6k7 n6k7 t6k7 bn7 bp7 vdd 0 delay_cell
 ct6k7 t6k7 0 2f
+xwl1k7 p1k7 n1k7 p2k7 n2k7 0 dll_wire_load
+xwl2k7 p2k7 n2k7 p3k7 n3k7 0 dll_wire_load
+xwl3k7 p3k7 n3k7 p4k7 n4k7 0 dll_wire_load
+xwl4k7 p4k7 n4k7 p5k7 n5k7 0 dll_wire_load
+xwl5k7 p5k7 n5k7 p6k7 n6k7 0 dll_wire_load
+xwl6k7 p6k7 n6k7 0 0 0 dll_wire_load
 ib8 vdd bn8 170u
 xdn8 bn8 bn8 0 0 sg13_lv_nmos w=4u l=0.26u ng=2
 ip8 bp8 0 170u
@@ -265,6 +315,12 @@ xc5k8 p4k8 n4k8 p5k8 n5k8 t5k8 bn8 bp8 vdd 0 delay_cell
 ct5k8 t5k8 0 2f
 xc6k8 p5k8 n5k8 p6k8 n6k8 t6k8 bn8 bp8 vdd 0 delay_cell
 ct6k8 t6k8 0 2f
+xwl1k8 p1k8 n1k8 p2k8 n2k8 0 dll_wire_load
+xwl2k8 p2k8 n2k8 p3k8 n3k8 0 dll_wire_load
+xwl3k8 p3k8 n3k8 p4k8 n4k8 0 dll_wire_load
+xwl4k8 p4k8 n4k8 p5k8 n5k8 0 dll_wire_load
+xwl5k8 p5k8 n5k8 p6k8 n6k8 0 dll_wire_load
+xwl6k8 p6k8 n6k8 0 0 0 dll_wire_load
 .control
 * ---- run 1: cell delay against the starving current
 tran 5p 2.4n
@@ -345,8 +401,7 @@ meas tran r3f when v(sn3)=$&h fall=1
 meas tran r7r when v(sp7)=$&h rise=1
 meas tran r7f when v(sn7)=$&h fall=1
 let dslow = ((l9r - l2r) + (l9f - l2f)) / 14
-let dslow_ref = ((r7r - r3r) + (r7f - r3f)) / 8
-let delta_slow_pct = 100 * (dslow / dslow_ref - 1)
+let bare_slow_pct = 100 * (dslow / (((r7r - r3r) + (r7f - r3f)) / 8) - 1)
 meas tran m2r when v(xdut.fp2)=$&h rise=1
 meas tran m2f when v(xdut.fn2)=$&h fall=1
 meas tran m9r when v(xdut.fp9)=$&h rise=1
@@ -356,8 +411,7 @@ meas tran q3f when v(fn3)=$&h fall=1
 meas tran q7r when v(fp7)=$&h rise=1
 meas tran q7f when v(fn7)=$&h fall=1
 let dfast = ((m9r - m2r) + (m9f - m2f)) / 14
-let dfast_ref = ((q7r - q3r) + (q7f - q3f)) / 8
-let delta_fast_pct = 100 * (dfast / dfast_ref - 1)
+let bare_fast_pct = 100 * (dfast / (((q7r - q3r) + (q7f - q3f)) / 8) - 1)
 meas tran w3r when v(wsp3)=$&h rise=1
 meas tran w3f when v(wsn3)=$&h fall=1
 meas tran w7r when v(wsp7)=$&h rise=1
@@ -366,8 +420,8 @@ meas tran u3r when v(wfp3)=$&h rise=1
 meas tran u3f when v(wfn3)=$&h fall=1
 meas tran u7r when v(wfp7)=$&h rise=1
 meas tran u7f when v(wfn7)=$&h fall=1
-let loaded_slow_pct = 100 * (dslow / (((w7r - w3r) + (w7f - w3f)) / 8) - 1)
-let loaded_fast_pct = 100 * (dfast / (((u7r - u3r) + (u7f - u3f)) / 8) - 1)
+let delta_slow_pct = 100 * (dslow / (((w7r - w3r) + (w7f - w3f)) / 8) - 1)
+let delta_fast_pct = 100 * (dfast / (((u7r - u3r) + (u7f - u3f)) / 8) - 1)
 let delta_pct = delta_slow_pct
 if abs(delta_fast_pct) gt abs(delta_slow_pct)
   let delta_pct = delta_fast_pct
@@ -388,6 +442,6 @@ let ft_ones = 0
 foreach k 0 1 2 3 4 5 6 7 8 9
   let ft_ones = ft_ones + (v(ft$k)[length(v(ft$k)) - 1] gt h)
 end
-print delta_pct delta_slow_pct delta_fast_pct loaded_slow_pct loaded_fast_pct dslow_ps dfast_ps iset_fast_ua iset_slow_ua vbnf_v vbpf_v vbns_v vbps_v lsb_ps step_min_ps step_max_ps ft_ones
+print delta_pct delta_slow_pct delta_fast_pct bare_slow_pct bare_fast_pct dslow_ps dfast_ps iset_fast_ua iset_slow_ua vbnf_v vbpf_v vbns_v vbps_v lsb_ps step_min_ps step_max_ps ft_ones
 .endc
 .end

@@ -13,7 +13,7 @@
 # each other's image under a half turn about the gap's centre: OUTP above the gap, OUTN below.
 #
 # Line. Column k is stage k (start dummy, stages 1-10, end dummy): the slow cell above, the fast cell
-# below (the slow cell's mirror image), each four units stacked (flipped in turn so that neighbours
+# below (the slow cell's mirror image), each two units (NU) stacked (flipped in turn so that neighbours
 # share a rail), the arbiter between them; odd columns are the even ones' mirror image about the
 # column axis, so an edge stays on its side of the line. Every column holds the M3 buses INN, INP (the
 # cell's inputs), TAP (to the arbiter) and the VBN, VBP strips, and M5 for the arbiter outputs. Each
@@ -46,6 +46,7 @@ array set A {
     MPQ  {0.6 0.13}   MNQ  {0.3 0.13}
 }
 set SPLIT {1.0 2.0 0.13}    ;# splitter gate_inv: wn wp l
+set NU 2                    ;# units a Vernier cell (xs1, xs2 and xf1, xf2 of spice/vernier_stage.spice)
 set OUT build/layout/vernier_line.gds
 set OUTDC build/layout/delay_cell.gds
 
@@ -356,7 +357,8 @@ rect m2 [expr {$XW2-0.105}] [expr {-$YN1-0.105}] [expr {$XW2+0.105}] [expr {$YAG
 # ================= stage: slow cell, arbiter, fast cell (the slow cell's mirror) ===========
 # Odd columns are the even ones' mirror image about the column axis: an edge then stays on its side
 # of the line, and each unit's OUT reaches the next column's IN bus across about one pitch.
-set YT [f [expr {$HA + 4*$H}]]          ;# top rail (VSS) of the column
+need {$NU >= 1 && $NU % 2 == 0} "NU: a cell's units come in pairs (its top rail is VSS)"
+set YT [f [expr {$HA + $NU*$H}]]        ;# top rail (VSS) of the column
 set DJ 1.2                              ;# a long track's level: 1.2 um out from its stack (M4 jog)
 set SPUR [expr {2*(-$xo + $mS) + $DJ}]  ;# span of long over short track (0.51 um each way) and the jog
 need {$yn - $DJ >= 0.8} "OUTN's long track too near the VSS rail"
@@ -371,7 +373,7 @@ box values 0 0 0 0
 getcell vl_arbiter child 0 0 parent 0 0
 foreach side {1 -1} {
     set ylo {}; set yhi {}
-    for {set i 0} {$i < 4} {incr i} {
+    for {set i 0} {$i < $NU} {incr i} {
         lassign [unitframe $side $i] Y0 s
         if {$s > 0} {getcell vl_unit child 0 0 parent 0 [f $Y0]} \
         else {getcell vl_unit v child 0 0 parent 0 [f $Y0]}
@@ -387,7 +389,7 @@ foreach side {1 -1} {
     set y1 [expr {[min {*}$ylo]-0.15}]; set y2 [expr {[max {*}$yhi]+0.15}]
     foreach x [list $mS [expr {-$mS}]] { rect m3 [expr {$x-0.105}] $y1 [expr {$x+0.105}] $y2 }
     foreach x [list $xvn $xvp] { rect m3 [expr {$x-0.105}] [expr {$side*$HA}] [expr {$x+0.105}] [expr {$side*$YT}] }
-    lassign [unitframe $side 3] Y0 s
+    lassign [unitframe $side [expr {$NU-1}]] Y0 s
     rect m3 [expr {$XC-0.105}] [expr {$side*$YAG}] [expr {$XC+0.105}] [expr {$Y0+$s*($YG+0.35)}]   ;# TAP
     rect m5 [expr {$XC-0.105}] [expr {$side*$HA}] [expr {$XC+0.105}] [expr {$side*$YT}]             ;# Q / QB
 }
@@ -431,7 +433,7 @@ getcell vl_split v child 0 0 parent 0 [f [expr {-$HA}]]
 for {set k 0} {$k < $N} {incr k} {
     set sg [expr {$k % 2 ? -1 : 1}]
     foreach side {1 -1} {
-        for {set i 0} {$i < 4} {incr i} {
+        for {set i 0} {$i < $NU} {incr i} {
             lassign [unitframe $side $i] Y0 s
             foreach xs [list [expr {$k*$W + $sg*$xo}] [expr {$k*$W - $sg*$xo}]] \
                     xd [list [expr {($k+1)*$W + $sg*$mS}] [expr {($k+1)*$W - $sg*$mS}]] \
@@ -462,7 +464,7 @@ foreach x [list [expr {$N*$W+$mS}] [expr {$N*$W-$mS}]] {
 set X0 $XL; set X1 [expr {($N-1)*$W + $XR}]           ;# the columns' extent
 set SL [expr {$X0 - 3.2}]; set SR [expr {$N*$W - $mS + $SPUR + 0.8}]   ;# supply straps, M2: VDD outside, VSS inside
 set ys {}
-foreach j {0 1 2 3 4} {
+for {set j 0} {$j <= $NU} {incr j} {
     set y [expr {$HA + $j*$H}]
     if {$j % 2} {set kind VDD} else {set kind VSS}
     lappend ys $y $kind [expr {-$y}] $kind
@@ -522,7 +524,7 @@ set ysp [expr {$HA + ($YG + $yp + $DJ)/2}]
 pin STARTV m4 [expr {$xss-0.1}] [expr {$ysp-0.1}] [expr {$xss+0.1}] [expr {$ysp+0.1}]
 pin STOP m4 [expr {$xss-0.1}] [expr {-$ysp-0.1}] [expr {$xss+0.1}] [expr {-$ysp+0.1}]
 set xs [expr {($N-1)*$W - $XC}]
-lassign [unitframe 1 3] Y0 s
+lassign [unitframe 1 [expr {$NU-1}]] Y0 s
 set yb [expr {$Y0+$s*$YG}]
 pin SEND m3 [expr {$xs-0.1}] [expr {$yb-0.1}] [expr {$xs+0.1}] [expr {$yb+0.1}]
 pin FEND m3 [expr {$xs-0.1}] [expr {-$yb-0.1}] [expr {$xs+0.1}] [expr {-$yb+0.1}]

@@ -6,7 +6,7 @@
 * gives stage 1 a cell-driven edge pair. The end dummy loads stage 10 like every other stage;
 * its taps are the line ends SEND (START side) and FEND (STOP side).
 .subckt vernier_line STARTV STOP FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 SEND FEND VBNS VBPS VBNF VBPF VDD VSS
-* splitters: a 1u/0.5u inverter each (drives the four start-dummy units' INN)
+* splitters: a 1u/0.5u inverter each (drives the two start-dummy units' INN)
 xisp STARTV STARTN VDD VSS gate_inv wn=1u wp=2u
 xifp STOP STOPN VDD VSS gate_inv wn=1u wp=2u
 * start dummy stage: both cells on the fast bias; its arbiter output is unused
