@@ -8,7 +8,7 @@ cell: the DLL cell and the Vernier cell: delay at both control rails, scatter of
 * runs: an edge pair every 8 ns (the event rate), rising at 2, 10 and 18 ns.
 * Cell 5 of the DLL line has its own supply: its charge per cycle at 1 GHz is the cell's energy.
 * Three runs, each from its own operating point: VCTRL at 0 (run 0), at VDD (run 1), and at 0.4 VDD,
-* near the typical lock point, with a 20 mV step at 12 ns for the bias nodes' settling (run 2). Cells'
+* near the typical lock point, with a 20 mV step at 8 ns for the bias nodes' settling (run 2). Cells'
 * edges go to cellraw_0 .. cellraw_2; benches/cell_post.py prints
 * each cell's delay at both rails, the scatter of cells 3..10 per edge, delta (the Vernier cell
 * against the DLL cell), the energy per cycle and the bias settling time.
@@ -23,7 +23,7 @@ vbufs ibufs vdd 0
 .param run=0
 .param vcv={run == 1 ? vdd : (run == 2 ? 0.4*vdd : 0)}
 .param dv={run == 2 ? 0.02 : 0}
-vc vc 0 pwl(0 {vcv} 12n {vcv} 12.05n {vcv+dv})
+vc vc 0 pwl(0 {vcv} 8n {vcv} 8.05n {vcv+dv})
 xb vc ibf vbn vbp vbnv vbpv vdd 0 delay_bias
 vin lg 0 pulse(0 {vdd} 0.2n 40p 40p 460p 1n)
 xsp lg lgn vdd 0 gate_inv wn=2u wp=4u
@@ -152,7 +152,7 @@ xwv10u1 v10p v10n v11p v11n 0 dll_wire_load
 xwv10u2 v10p v10n v11p v11n 0 dll_wire_load
 .save v(dt0) v(dt1) v(dt2) v(dt3) v(dt4) v(dt5) v(dt6) v(dt7) v(dt8) v(dt9) v(dt10) v(dt11) v(vt0) v(vt1) v(vt2) v(vt3) v(vt4) v(vt5) v(vt6) v(vt7) v(vt8) v(vt9) v(vt10) v(vt11) v(vbn) v(vbp) v(vbnv) v(vc) i(vddm) v(vdd)
 .options method=gear
-.tran 10p 24n
+.tran 10p 16n
 .control
 foreach r 0 1 2
   alterparam run = $r

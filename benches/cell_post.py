@@ -40,14 +40,19 @@ def delays(w, prefix, vdd, direction, k_edge):
 
 
 def settle(t, v, t_step):
-    after = t > t_step
-    final = np.mean(v[t > t[-1] - 2e-9])
-    start = np.mean(v[(t > t_step - 2e-9) & (t < t_step)])
-    dev = np.abs(v - final) > 0.1 * abs(final - start)
-    late = np.nonzero(after & dev)[0]
+    """Time after t_step until v, averaged over each 1 ns (one clock period, to drop the lines'
+    ripple), stays within 10 % of its step."""
+    tu = np.arange(t[0], t[-1], 5e-12)
+    vu = np.interp(tu, t, v)
+    n = 200
+    avg = np.convolve(vu, np.ones(n) / n, mode="valid")
+    ta = tu[n // 2: n // 2 + len(avg)]
+    final = np.mean(avg[ta > ta[-1] - 1e-9])
+    start = np.mean(avg[(ta > t_step - 2e-9) & (ta < t_step)])
     if abs(final - start) < 1e-4:
         raise RuntimeError("cell_post: the bias node did not move with the VCTRL step")
-    return (t[late[-1]] - t_step) * 1e9 if len(late) else 0.0
+    late = np.nonzero((ta > t_step) & (np.abs(avg - final) > 0.1 * abs(final - start)))[0]
+    return (ta[late[-1]] - t_step) * 1e9 if len(late) else 0.0
 
 
 def main():
@@ -71,13 +76,13 @@ def main():
             print(f"{line}_offset_{edge}_pct = {100 * (x[5 - CELLS[0]] - np.mean(x)) / np.mean(x):.3f}")
     print(f"delta_pct = {100 * (means['vernier'] - means['dll']) / means['dll']:.3f}")
     t = w2["time"]
-    sel = (t >= 6e-9) & (t <= 10e-9)
+    sel = (t >= 4e-9) & (t <= 8e-9)
     q = -np.trapezoid(w2["i(vddm)"][sel], t[sel]) / 4.0
     e = q * vdd * 1e15
     print(f"energy_fj = {e:.2f}")
     print(f"power_mw = {e * 1e-3:.4f}")
-    print(f"vbn_settle_ns = {settle(t, w2['v(vbn)'], 12.05e-9):.3f}")
-    pre = (t > 10e-9) & (t < 12e-9)
+    print(f"vbn_settle_ns = {settle(t, w2['v(vbn)'], 8.05e-9):.3f}")
+    pre = (t > 6e-9) & (t < 8e-9)
     print(f"vbnv_offset_mv = {1e3 * (np.mean(w2['v(vbnv)'][pre]) - np.mean(w2['v(vbn)'][pre])):.3f}")
     return 0
 

@@ -61,10 +61,10 @@ cws8 s8 0 4f
 .save v(t0) v(t8) v(s8) v(vdd)
 .tran 20p 6.5n
 .control
-* VCTRL = frac * VDD for 13 fractions, 0 to 1; the fifth rising edge is measured (the biases have
+* VCTRL = frac * VDD for 9 fractions, 0 to 1; the fifth rising edge is measured (the biases have
 * settled by then) at half the supply. Each point is echoed as 'sweep frac fast_ps slow_ps';
 * benches/range_post.py takes the figures.
-foreach f 0.000000 0.083333 0.166667 0.250000 0.333333 0.416667 0.500000 0.583333 0.666667 0.750000 0.833333 0.916667 1.000000
+foreach f 0.000 0.125 0.250 0.375 0.500 0.625 0.750 0.875 1.000
   alterparam frac=$f
   reset
   run

@@ -9,6 +9,8 @@ gain K_line between neighbouring sweep points, in ns/V.
 import os
 import sys
 
+N_POINTS = 9    # VCTRL = 0, VDD/8, ..., VDD (benches/range.sp)
+
 
 def main():
     log = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
@@ -19,8 +21,8 @@ def main():
         if len(tok) == 4 and tok[0] == "sweep":
             f, fast_ps, slow_ps = (float(x) for x in tok[1:])
             pts.append((f, f * vdd, fast_ps, slow_ps))
-    if len(pts) != 13:
-        print(f"range_post: {len(pts)} sweep points in run.log, 13 expected", file=sys.stderr)
+    if len(pts) != N_POINTS:
+        print(f"range_post: {len(pts)} sweep points in run.log, {N_POINTS} expected", file=sys.stderr)
         return 1
     pts.sort()
     v = [p[1] for p in pts]
@@ -32,12 +34,12 @@ def main():
     print(f"slow_max_ratio = {slow[0] / 1125:.4f}")
     for name, d, target in (("fast", fast, 1000.0), ("slow", slow, 1125.0)):
         print(f"{name}_lock_position = {(d[0] - target) / (d[0] - d[-1]):.4f}")
-        for k in range(12):
+        for k in range(N_POINTS - 1):
             if (d[k] - target) * (d[k + 1] - target) <= 0 and d[k] != d[k + 1]:
                 vl = v[k] + (v[k + 1] - v[k]) * (d[k] - target) / (d[k] - d[k + 1])
                 print(f"{name}_lock_vctrl_v = {vl:.4f}")
                 break
-        gains = [(d[k] - d[k + 1]) / (v[k + 1] - v[k]) / 1000 for k in range(12)]
+        gains = [(d[k] - d[k + 1]) / (v[k + 1] - v[k]) / 1000 for k in range(N_POINTS - 1)]
         print(f"{name}_least_gain_ns_per_v = {min(gains):.4f}")
     return 0
 

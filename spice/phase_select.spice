@@ -12,7 +12,7 @@
 * Vernier gates: an SR latch of NAND2s set by NAND3(mux, ARMD, START) and cleared by CLR. The set is
 * qualified by START (finding R4): once CLR has cleared START, a tap still running through the mux
 * cannot set STOP again, however short CLR was. STOP and STARTV are the two latches' buffered outputs,
-* each driving the Vernier's start dummy (four delay-cell inputs).
+* each driving the Vernier's start dummy (two delay-cell input pairs and a splitter).
 .subckt phase_select CT0 CT1 CT2 CT3 CT4 CT5 CT6 CT7 CN0 CN1 CN2 CN3 CN4 CN5 CN6 CN7
 + T0 T1 T2 T3 T4 T5 T6 T7 ARM R5 START CLR SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 STOP STARTV VDD VSS
 * ARM buffer: ARMB opens the select latches, ARMD closes them and arms the two Vernier gates
