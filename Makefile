@@ -9,8 +9,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := delay_cell delay_bias bias_mirror pfd startup charge_pump cp_buffer arbiter out_buffer \
-         gate_inv gate_nand2 gate_nand2s gate_nand3 gate_nor2 gate_nor2s gate_latch gate_saflop
+CELLS := delay_cell delay_bias bias_mirror charge_pump cp_buffer arbiter out_buffer \
+         gate_inv gate_nand2 gate_nand2s gate_nand3 gate_nor2 gate_nor2s gate_latch gate_saflop \
+         gate_tg gate_pfdflop gate_dffr
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIG := signoff/konvernier.toml
@@ -32,7 +33,7 @@ layout-png: layout
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem build/xschem-home/.xschem
-	HOME=$(CURDIR)/build/xschem-home xschem --rcfile $(XSCHEMRC) -n -s -q -x -o $(CURDIR)/build/xschem \
+	HOME=$(CURDIR)/build/xschem-home xschem --rcfile $(XSCHEMRC) -n -s -q -x -l $(CURDIR)/build/xschem/$*.xlog -o $(CURDIR)/build/xschem \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*; see build/xschem/$*.log"; exit 1; }
 

@@ -10,6 +10,8 @@ lock: both DLLs with their lines, VCF and VCS starting at rail {rail}, 170 refer
 .include $ROOT/spice/dlls_loaded.spice
 .include $ROOT/spice/dlls.spice
 .include $ROOT/spice/dll.spice
+.include $ROOT/spice/pfd.spice
+.include $ROOT/spice/startup.spice
 .include $ROOT/spice/dll_wire_loads.spice
 .include $ROOT/spice/fast_line.spice
 .include $ROOT/spice/slow_line.spice

@@ -9,12 +9,12 @@ S {}
 E {}
 B 4 -80 -20 80 180 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=IBIAS dir=in}
-B 5 -102.5 17.5 -97.5 22.5 {name=IBF dir=in}
-B 5 -102.5 37.5 -97.5 42.5 {name=IBS dir=in}
-B 5 -102.5 57.5 -97.5 62.5 {name=ICPF dir=in}
-B 5 -102.5 77.5 -97.5 82.5 {name=ICPS dir=in}
-B 5 -102.5 97.5 -97.5 102.5 {name=IBUFF dir=in}
-B 5 -102.5 117.5 -97.5 122.5 {name=IBUFS dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=IBF dir=out}
+B 5 -102.5 37.5 -97.5 42.5 {name=IBS dir=out}
+B 5 -102.5 57.5 -97.5 62.5 {name=ICPF dir=out}
+B 5 -102.5 77.5 -97.5 82.5 {name=ICPS dir=out}
+B 5 -102.5 97.5 -97.5 102.5 {name=IBUFF dir=out}
+B 5 -102.5 117.5 -97.5 122.5 {name=IBUFS dir=out}
 B 5 -102.5 137.5 -97.5 142.5 {name=VDD dir=inout}
 B 5 -102.5 157.5 -97.5 162.5 {name=VSS dir=inout}
 T {@symname} -70 185 0 0 0.25 0.25 {}

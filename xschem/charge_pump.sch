@@ -4,19 +4,23 @@ K {}
 V {}
 S {}
 E {}
-T {charge_pump -- current-steering charge pump, 50 uA each way, sg13_lv, 1.2 V} -400 -200 0 0 0.3 0.3 {}
-T {UP=1 steers the PMOS source into VCTRL (else VDUMP); DN=1 steers the NMOS} -400 -175 0 0 0.3 0.3 {}
-T {sink out of VCTRL (else VDUMP). VDUMP is held at VCTRL by cp_buffer, so the} -400 -150 0 0 0.3 0.3 {}
-T {source and sink see the same drain voltage whether switched in or out.} -400 -125 0 0 0.3 0.3 {}
-T {The PMOS source is a 1:5 mirror of IREF (10 uA sunk by the bias mirror).} -400 -100 0 0 0.3 0.3 {}
-T {The NMOS sink gate VBN is set by a replica loop: a 1:5 replica of the source,} -400 -75 0 0 0.3 0.3 {}
-T {switches and sink meets at node R; a complementary-input transconductor} -400 -50 0 0 0.3 0.3 {}
-T {compares R with VCTRL and trims the current into the VBN diode until R = VCTRL,} -400 -25 0 0 0.3 0.3 {}
-T {so the sink carries the source's current at the present VCTRL (the sg13_lv} -400 0 0 0 0.3 0.3 {}
-T {NMOS output conductance alone gives 15 % UP/DN mismatch over the window).} -400 25 0 0 0.3 0.3 {}
-T {The replica loop cap sits between R and VCTRL so a fast VCTRL ramp does not} -400 50 0 0 0.3 0.3 {}
-T {unbalance the replica (and the 5x sink). A small hold cap on VDUMP carries the} -400 75 0 0 0.3 0.3 {}
-T {dump current for the first ~100 ps of a one-sided pulse.} -400 100 0 0 0.3 0.3 {}
+T {charge_pump -- current-steering charge pump, 50 uA each way, sg13_lv, 1.2 V} -400 -450 0 0 0.3 0.3 {}
+T {UP=1 steers the PMOS source into VCTRL (else VDUMP); DN=1 steers the NMOS} -400 -425 0 0 0.3 0.3 {}
+T {sink out of VCTRL (else VDUMP). VDUMP is held at VCTRL by cp_buffer, so the} -400 -400 0 0 0.3 0.3 {}
+T {source and sink see the same drain voltage whether switched in or out.} -400 -375 0 0 0.3 0.3 {}
+T {The PMOS source is a 1:5 mirror of IREF (10 uA sunk by the bias mirror).} -400 -350 0 0 0.3 0.3 {}
+T {The NMOS sink gate VBN is set by a replica loop: a 1:5 replica of the source,} -400 -325 0 0 0.3 0.3 {}
+T {switches and sink meets at node R; a complementary-input transconductor} -400 -300 0 0 0.3 0.3 {}
+T {compares R with VCTRL and trims the current into the VBN diode until R = VCTRL,} -400 -275 0 0 0.3 0.3 {}
+T {so the sink carries the source's current at the present VCTRL (the sg13_lv} -400 -250 0 0 0.3 0.3 {}
+T {NMOS output conductance alone gives 15 % UP/DN mismatch over the window).} -400 -225 0 0 0.3 0.3 {}
+T {The replica loop cap sits between R and VCTRL so a fast VCTRL ramp does not} -400 -200 0 0 0.3 0.3 {}
+T {unbalance the replica (and the 5x sink). A small hold cap on VDUMP carries the} -400 -175 0 0 0.3 0.3 {}
+T {dump current for the first ~100 ps of a one-sided pulse.} -400 -150 0 0 0.3 0.3 {}
+T {Replica loop compensation (review R5: it had 1.5..17 deg): dominant pole at R by XCR (18x18 um)} -400 -125 0 0 0.3 0.3 {}
+T {with the nulling resistor XRZR; the main sink's large gate (VBS) hangs off VBN through XRISO,} -400 -100 0 0 0.3 0.3 {}
+T {so VBN carries only the replica's and the diode's gates and its pole moves up. >= 75 deg at} -400 -75 0 0 0.3 0.3 {}
+T {every corner over VCTRL 0.25..0.95 V (benches/cp.sp, broken at the 0 V probe VLP).} -400 -50 0 0 0.3 0.3 {}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=UP}
 C {ipin.sym} -400 70 0 0 {name=p2 lab=UPB}
 C {ipin.sym} -400 100 0 0 {name=p3 lab=DN}
@@ -88,10 +92,10 @@ C {lab_pin.sym} 640 460 0 0 {name=l40 sig_type=std_logic lab=VDD}
 T {40 x 2u/1u: 5 x IREF = 50 uA at VDSAT 0.15 V, saturated with VCTRL up to ~1.0 V; L=1u for rout} 680 385 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 460 0 0 {name=MNSNK l=1u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 430 0 0 {name=l41 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1020 460 0 1 {name=l42 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1020 460 0 1 {name=l42 sig_type=std_logic lab=VBS}
 C {lab_pin.sym} 1060 490 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 460 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {20 x 2u/1u: 50 uA at VDSAT 0.135 V, saturated with VCTRL down to ~0.2 V} 1100 385 0 0 0.18 0.18 {}
+T {20 x 2u/1u: 50 uA at VDSAT 0.135 V, saturated with VCTRL down to ~0.2 V; gate VBS, fed from VBN through XRISO} 1100 385 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 460 0 0 {name=MPUP l=0.13u w=6.0u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 490 0 0 {name=l45 sig_type=std_logic lab=VCTRL}
 C {lab_pin.sym} 1440 460 0 1 {name=l46 sig_type=std_logic lab=GUP}
@@ -136,14 +140,14 @@ C {lab_pin.sym} 640 860 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {0.3u/0.13u: one finger of the DN switch (1/5), gate at VDD (always on)} 680 785 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 860 0 0 {name=MNREP l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 830 0 0 {name=l73 sig_type=std_logic lab=SNR}
-C {lab_pin.sym} 1020 860 0 1 {name=l74 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1020 860 0 1 {name=l74 sig_type=std_logic lab=VBNR}
 C {lab_pin.sym} 1060 890 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 860 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {4 x 2u/1u: 1/5 of the main sink, same finger, shares VBN} 1100 785 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1460 860 0 0 {name=CR model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 1460 830 0 0 {name=l77 sig_type=std_logic lab=R}
+T {4 x 2u/1u: 1/5 of the main sink, same finger; gate VBNR = VBN through the 0 V probe XVLP} 1100 785 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1460 860 0 0 {name=CR model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 1460 830 0 0 {name=l77 sig_type=std_logic lab=RZR}
 C {lab_pin.sym} 1460 890 0 0 {name=l78 sig_type=std_logic lab=VCTRL}
-T {10x10 um cmim ~0.15 pF: replica-loop dominant pole at R (gain ~20), tied to VCTRL not VSS so R rides VCTRL's acquisition ramp without a x5 C*dV/dt sink error} 1520 785 0 0 0.18 0.18 {}
+T {18x18 um cmim ~0.5 pF: replica-loop dominant pole at R, UGF 7..57 MHz over corners and window (10x10 with the sink gate on VBN: 50..80 MHz, 1.5..17 deg); tied to VCTRL not VSS so R rides VCTRL's acquisition ramp without a x5 C*dV/dt sink error} 1520 785 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1060 0 0 {name=MPB0 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1090 0 0 {name=l79 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 180 1060 0 1 {name=l80 sig_type=std_logic lab=IREF}
@@ -155,7 +159,7 @@ C {lab_pin.sym} 640 1030 0 0 {name=l83 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 600 1060 0 1 {name=l84 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 640 1090 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 640 1060 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {2 x 2u/1u: VBN diode, 1/10 of the sink so 5 uA here gives ~50 uA there; 1/gm ~8 kOhm keeps the VBN pole ~40 MHz} 680 985 0 0 0.18 0.18 {}
+T {2 x 2u/1u: VBN diode, 1/10 of the sink so 5 uA here gives ~50 uA there; 1/gm ~12 kOhm at VBN: the replica loop's second pole, ~40 MHz with the sink's 0.2 pF gate on VBN, ~150 MHz without} 680 985 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1060 0 0 {name=MPTL l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 1090 0 0 {name=l87 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 1020 1060 0 1 {name=l88 sig_type=std_logic lab=IREF}
@@ -244,3 +248,15 @@ C {sg13g2_pr/cap_cmim.sym} 200 1860 0 0 {name=CH model=cap_cmim w=8u l=8u m=1 sp
 C {lab_pin.sym} 200 1830 0 0 {name=l143 sig_type=std_logic lab=VDUMP}
 C {lab_pin.sym} 200 1890 0 0 {name=l144 sig_type=std_logic lab=VSS}
 T {8x8 um cmim ~0.1 pF: holds VDUMP through the first ~100 ps of a one-sided pulse (50 uA x 114 ps = 5.7 fC -> ~55 mV alone) until cp_buffer's class-AB stage turns on; larger costs buffer PM} 260 1785 0 0 0.18 0.18 {}
+C {vsource.sym} 620 1860 0 0 {name=VLP value=0 savecurrent=false}
+C {lab_pin.sym} 620 1830 0 0 {name=l145 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 620 1890 0 0 {name=l146 sig_type=std_logic lab=VBNR}
+T {0 V probe between the VBN driver and the replica sink's gate: where benches/cp.sp breaks the replica loop (Middlebrook); no effect in circuit} 680 1785 0 0 0.18 0.18 {}
+C {sg13g2_pr/rhigh.sym} 1040 1860 0 0 {name=RISO w=0.5u l=20u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 1830 0 0 {name=l147 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1040 1890 0 0 {name=l148 sig_type=std_logic lab=VBS}
+T {0.5u/20u rhigh ~65 kOhm: isolates the main sink's ~0.2 pF gate from VBN (5x 1/gm of the diode), lowpass 9 MHz into VBS; no DC current, so VBS = VBN at DC; also keeps SN's switching kick off the replica} 1100 1785 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1460 1860 0 0 {name=RZR w=0.5u l=6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1460 1830 0 0 {name=l150 sig_type=std_logic lab=R}
+C {lab_pin.sym} 1460 1890 0 0 {name=l151 sig_type=std_logic lab=RZR}
+T {0.5u/6u rppd ~3 kOhm in series with XCR: LHP zero ~100 MHz against the VBN pole, +19 deg at ff_cold (2 kOhm: +14); R follows VCTRL steps within ~0.1 ns} 1520 1785 0 0 0.18 0.18 {}

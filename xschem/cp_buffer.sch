@@ -139,7 +139,7 @@ T {10x10 um cmim ~0.15 pF: couples O1 onto PG, 6x the XMP2 gate cap so PG follow
 C {sg13g2_pr/cap_cmim.sym} 1460 860 0 0 {name=CC model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 1460 830 0 0 {name=l75 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1460 890 0 0 {name=l76 sig_type=std_logic lab=CZ}
-T {12x12 um cmim ~0.22 pF: Miller cap, UGF = gm1/Cc ~60 MHz at VCTRL 0.6 V with the 0.1 pF VDUMP hold cap, PM >= 70 deg tt..ff (11x11: 55 deg at ff -20 C)} 1520 785 0 0 0.18 0.18 {}
+T {12x12 um cmim ~0.22 pF: Miller cap, UGF = gm1/Cc 5..66 MHz over corners and VCTRL 0.25..0.95 V with the 0.1 pF VDUMP hold cap, PM 71..78 deg (benches/cp.sp; the worst at ff_cold, VCTRL 0.95 V held stiff; 39 deg there while the pump's replica loop rang)} 1520 785 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 200 1060 0 0 {name=RZ w=0.5u l=6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1030 0 0 {name=l77 sig_type=std_logic lab=CZ}
 C {lab_pin.sym} 200 1090 0 0 {name=l78 sig_type=std_logic lab=O1}

@@ -14,10 +14,11 @@ import subprocess
 
 from . import raw
 
-LEVELS = ["dll_wire_loads", "konvernier", "konvernier_core", "dlls", "dll", "fast_line", "slow_line", "start_latch",
+LEVELS = ["dll_wire_loads", "konvernier", "konvernier_core", "dlls", "dll", "pfd", "startup", "fast_line", "slow_line", "start_latch",
           "tap_sampler", "phase_select", "sequencer", "event_path", "vernier_stage", "vernier_line"]
-LEAVES = ["delay_cell", "delay_bias", "bias_mirror", "pfd", "startup", "charge_pump", "cp_buffer", "arbiter",
-          "out_buffer", "gate_inv", "gate_nand2", "gate_nand2s", "gate_nand3", "gate_nor2", "gate_nor2s", "gate_latch"]
+LEAVES = ["delay_cell", "delay_bias", "bias_mirror", "charge_pump", "cp_buffer", "arbiter",
+          "out_buffer", "gate_inv", "gate_nand2", "gate_nand2s", "gate_nand3", "gate_nor2", "gate_nor2s", "gate_latch",
+          "gate_tg", "gate_pfdflop", "gate_dffr"]
 SEL = ["sel%d" % k for k in range(8)]
 FT = ["ft%d" % k for k in range(10)]
 CT = ["ct%d" % k for k in range(8)]
@@ -100,7 +101,7 @@ def lock_deck(title, header, root, vstart, stop_ns, saves, rawname, vdd):
     RSTN through 50 Ohm, VCF and VCS from vstart by .ic. The out_buffer on T0S is the model of TZ
     (xdut.lbt0s)."""
     inc = "\n".join(".include %s" % os.path.join(root, "spice", n + ".spice")
-                     for n in ("dll_wire_loads", "dlls_loaded", "dlls", "dll", "fast_line", "slow_line"))
+                     for n in ("dll_wire_loads", "dlls_loaded", "dlls", "dll", "pfd", "startup", "fast_line", "slow_line"))
     vf, vs = vstart
     sv = " ".join("v(%s)" % s for s in saves)
     return f"""{title}

@@ -1,39 +1,0 @@
-v {xschem version=3.4.5 file_version=1.2}
-G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-}
-V {}
-S {}
-E {}
-B 4 -80 -20 80 100 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=A dir=in}
-B 5 -102.5 17.5 -97.5 22.5 {name=B dir=in}
-B 5 -102.5 37.5 -97.5 42.5 {name=RST dir=in}
-B 5 97.5 -2.5 102.5 2.5 {name=UP dir=out}
-B 5 97.5 17.5 102.5 22.5 {name=UPB dir=out}
-B 5 97.5 37.5 102.5 42.5 {name=DN dir=out}
-B 5 97.5 57.5 102.5 62.5 {name=DNB dir=out}
-B 5 -102.5 57.5 -97.5 62.5 {name=VDD dir=inout}
-B 5 -102.5 77.5 -97.5 82.5 {name=VSS dir=inout}
-T {@symname} -70 105 0 0 0.25 0.25 {}
-T {@name} -70 -40 0 0 0.25 0.25 {}
-L 4 -100 0 -80 0 {}
-T {A} -75 -6 0 0 0.2 0.2 {}
-L 4 -100 20 -80 20 {}
-T {B} -75 14 0 0 0.2 0.2 {}
-L 4 -100 40 -80 40 {}
-T {RST} -75 34 0 0 0.2 0.2 {}
-L 4 -100 60 -80 60 {}
-T {VDD} -75 54 0 0 0.2 0.2 {}
-L 4 -100 80 -80 80 {}
-T {VSS} -75 74 0 0 0.2 0.2 {}
-L 4 80 0 100 0 {}
-T {UP} 75 -6 0 1 0.2 0.2 {}
-L 4 80 20 100 20 {}
-T {UPB} 75 14 0 1 0.2 0.2 {}
-L 4 80 40 100 40 {}
-T {DN} 75 34 0 1 0.2 0.2 {}
-L 4 80 60 100 60 {}
-T {DNB} 75 54 0 1 0.2 0.2 {}

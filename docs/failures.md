@@ -231,3 +231,36 @@ circuit fault (a common-mode state of the pseudo-differential line) and took an 
   kept as couplings.
 - GDS implants, via enclosures, M2 notches, gate-to-tap spacing, well enclosure at the line ends:
   DRC faults met and fixed while drawing (layout/vernier_line.tcl's comments give the rules used).
+
+### CI: xschem refused bias_mirror (exit 10)
+Cause: the bias mirror's symbol declared its six current outputs (IBF IBS ICPF ICPS IBUFF IBUFS)
+as inputs while the schematic drew them as output pins; xschem stops the netlist on the mismatch
+and writes the reason only to its own log. Fix: the symbol's pins are outputs; the Makefile's
+netlist rule keeps xschem's log (build/xschem/CELL.xlog) beside the netlist.
+
+### Charge pump: the replica loop's pole (helper notes, cp bench)
+- The replica sink's gate node carried ~0.2 pF (the main sink's gate in parallel): the replica
+  loop (diode, mirror, buffer) had 8 deg of phase margin at tt and 1.5 deg at ff_cold. The
+  single-VCTRL cp bench had shown only the dump-buffer loop; it measured 39 deg at ff_cold once
+  both loops were broken (Middlebrook) over 15 VCTRL points. Fix: a 0 V probe splits the replica's
+  own gate (VBNR) from the main sink's gate, which is fed through ~65 kOhm (rhigh 0.5/20 um), and
+  an 18 x 18 um MIM capacitor with ~3 kOhm (rppd 0.5/6 um) in series to VCTRL: worst 71 deg
+  (ff_cold) .. 78 deg (ss_hot) over both loops and 15 points.
+- A larger compensation capacitor alone gave 33-42 deg; twice or three times the diode current
+  gave 70-80 deg but doubled the UP/DN mismatch (0.49 % to 0.86 % at tt): rejected. A 14 um
+  capacitor with 3-4 kOhm left 60-64 deg at ff_cold: too close to the row.
+- ngspice's `if` compared a string variable to a number as a string, and `meas ... fall=2`
+  failed where a pulse had one falling edge: the bench now counts its measured points and prints
+  its worst margin only when all 30 were measured.
+
+### Charge pump: a fixed sink floor (rejected)
+Cause: splitting the sink into a fixed 25 uA floor and a trimmed part, to keep DN strong near
+VCTRL = VDD, made the slow corners' lock from rail 1 worse (the floor's share does not follow the
+replica's trim, so UP and DN part at the top of the window). Fix: none kept; the single trimmed
+sink stays (signoff/pending, fast_lock and slow_lock at ss).
+
+### PFD: reset pulse three loaded gates long
+Cause: the flop's clear (Q -> X -> QB -> Q) runs through a stack of two wn/2 devices into X, which
+carries the 3 um P and 2 um N of QB's driver: UP and DN pulses of 122 ps at tt (pfd bench), 200 ps
+at ss. The static phase error is this width times the pump's UP/DN mismatch and switch
+injection, so the error budget's 1 ps is not met at ss (pfd_offset).
