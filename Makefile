@@ -47,10 +47,10 @@ lock-tt range-tt cp-tt cell-tt: all
 
 # design-review runs of the whole circuit at typical (minutes each); results recorded in docs/review.md
 review-lock: all
-	$(PYTHON) tools/review.py lock | tee build/review-lock.txt
+	set -o pipefail; $(PYTHON) tools/review.py lock | tee build/review-lock.txt
 review-o1 review-o5 review-l2 review-l3 review-l4: all
 	@test -f build/review/lock/lock.json || $(MAKE) review-lock
-	$(PYTHON) tools/review.py $(@:review-%=%) | tee build/$@.txt
+	set -o pipefail; $(PYTHON) tools/review.py $(@:review-%=%) | tee build/$@.txt
 review: review-o1 review-o5 review-l2 review-l3 review-l4
 
 check:

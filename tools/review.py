@@ -167,7 +167,7 @@ def run_o1():
     print(f"o1: code steps {jumps}")
     ok = ok and all(0 <= j <= 1 for j in jumps)
     print("o1: " + ("PASS" if ok else "FAIL: a seam flip, delta_s or a code step outside its bound"))
-    return 0
+    return 0 if ok else 1  # a failing review run exits non-zero (finding R9)
 
 
 def run_o5():
@@ -191,7 +191,7 @@ def run_o5():
         print(f"o5: TZ {o:+.1f} LSB: {line(te, tzb, c, sel, ft)}  time from the code {err:+.2f} LSB "
               f"{'ok' if good else 'WRONG'}")
     print("o5: " + ("PASS" if ok else "FAIL: an event's code and BORROW do not place it within 1.5 LSB"))
-    return 0
+    return 0 if ok else 1  # a failing review run exits non-zero (finding R9)
 
 
 def run_l2():
@@ -213,7 +213,7 @@ def run_l2():
     ok = (len(cap) == 3 and len(got) == 4 and got[1] is None and None not in (got[0], got[2], got[3])
           and abs(got[0].v - got[3].v) <= 1 and abs(got[2].v - got[3].v) <= 1)
     print("l2: " + ("PASS" if ok else "FAIL: a phantom or lost conversion, or the first code moved"))
-    return 0
+    return 0 if ok else 1  # a failing review run exits non-zero (finding R9)
 
 
 def run_l3():
@@ -232,7 +232,7 @@ def run_l3():
     vs = [c.v for (_, _, _, _, _, c) in conv if c is not None and not c.err]
     ok = ok and (max(vs) - min(vs) <= 2 if vs else False)
     print("l3: " + ("PASS" if ok else "FAIL: codes spread over more than 2 LSB on a 6 ps sweep"))
-    return 0
+    return 0 if ok else 1  # a failing review run exits non-zero (finding R9)
 
 
 def run_l4():
@@ -257,7 +257,7 @@ def run_l4():
         print(f"l4: {name} DLL after the pulse: {cyc} cycles to |error| <= 4 ps, error at the end {np.mean(err[-10:]):.2f} ps")
         ok = ok and cyc <= 100 and cyc < n - 10
     print("l4: " + ("PASS" if ok else "FAIL: a DLL did not relock within 100 cycles"))
-    return 0
+    return 0 if ok else 1  # a failing review run exits non-zero (finding R9)
 
 
 RUNS = {"lock": run_lock, "o1": run_o1, "o5": run_o5, "l2": run_l2, "l3": run_l3, "l4": run_l4}

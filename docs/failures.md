@@ -264,3 +264,10 @@ Cause: the flop's clear (Q -> X -> QB -> Q) runs through a stack of two wn/2 dev
 carries the 3 um P and 2 um N of QB's driver: UP and DN pulses of 122 ps at tt (pfd bench), 200 ps
 at ss. The static phase error is this width times the pump's UP/DN mismatch and switch
 injection, so the error budget's 1 ps is not met at ss (pfd_offset).
+
+### Conversion at tt: code error 2.04 LSB and 4.76 mW after the DLL-control change (open)
+Cause: not traced yet. The CI run of this issue, with the gate-leaf PFD and start-up and the
+replica-compensated pump, coded all 12 events at tt with a 2.04 LSB code error (0.63 LSB on the
+first cut) and 4.76 mW (3.05 mW), while both DLLs locked within -2.2 / +0.9 ps. Both rows are on
+signoff/pending; the next step is the power split by supply branch and the events' codes against
+the seam.
