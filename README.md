@@ -8,9 +8,13 @@ DLL locks its eight cells to that ninth tap (Ts = 140.625 ps), so LSB = Ts − T
 single clock. A flash sampler of the fast taps gives the coarse code; a phase selector hands the
 residue to a ten-stage Vernier line of replica cells with symmetric arbiters.
 
-Status: first cut of the whole circuit, every analog block as transistors (sg13_lv, schematic),
-simulated in ngspice. Nothing is drawn yet; the model, the code-assembly logic and the datasheet
-come later. What is not met or not built is listed in `signoff/pending`, which CI prints.
+Status: issue 6 (corners and mismatch) in progress. Every analog block is transistors (sg13_lv).
+The Vernier line is drawn in Magic and its extraction is simulated in every whole-circuit run. The
+DLL control (PFD, start-up) is built from drawn gate leaves. The model, the code-assembly logic and
+the datasheet come later. What is not met or not built is listed in `signoff/pending` with the
+figures of this issue's CI run (`.ci/run` on a clean clone). CI prints the list. The results table
+below is still the first cut's: that CI run read 2.04 LSB code error and 4.76 mW at tt, both
+regressions now on the list.
 
 ## Block diagram
 
