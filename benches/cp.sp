@@ -235,7 +235,7 @@ let vv = v(vctrl)
 let inmid = (vv ge 0.395) & (vv le 0.705)
 let updn_mismatch_mid_pct = vecmax(mis*inmid)
 echo "updn_mismatch_mid_pct = $&updn_mismatch_mid_pct"
-* the part of the window where the mismatch stays within 0.6 % (1 ps of net charge at a 164 ps reset)
+* the part of the window where the mismatch stays within 0.6 % (the error budget's 1 ps at the first cut's 164 ps reset pulse)
 let okm = mis le 0.6
 let wlo = vecmin(vv + 10*(1-okm))
 let whi = vecmax(vv - 10*(1-okm))

@@ -19,8 +19,8 @@ T {unbalance the replica (and the 5x sink). A small hold cap on VDUMP carries th
 T {dump current for the first ~100 ps of a one-sided pulse.} -400 -150 0 0 0.3 0.3 {}
 T {Replica loop compensation (review R5: it had 1.5..17 deg): dominant pole at R by XCR (18x18 um)} -400 -125 0 0 0.3 0.3 {}
 T {with the nulling resistor XRZR; the main sink's large gate (VBS) hangs off VBN through XRISO,} -400 -100 0 0 0.3 0.3 {}
-T {so VBN carries only the replica's and the diode's gates and its pole moves up. >= 75 deg at} -400 -75 0 0 0.3 0.3 {}
-T {every corner over VCTRL 0.25..0.95 V (benches/cp.sp, broken at the 0 V probe VLP).} -400 -50 0 0 0.3 0.3 {}
+T {so VBN carries only the replica's and the diode's gates and its pole moves up. 71 deg (ff_cold) to 78 deg (ss_hot)} -400 -75 0 0 0.3 0.3 {}
+T {worst over both loops and VCTRL 0.25..0.95 V (cp bench, each corner; broken at the 0 V probe VLP).} -400 -50 0 0 0.3 0.3 {}
 C {ipin.sym} -400 40 0 0 {name=p1 lab=UP}
 C {ipin.sym} -400 70 0 0 {name=p2 lab=UPB}
 C {ipin.sym} -400 100 0 0 {name=p3 lab=DN}
@@ -251,7 +251,7 @@ T {8x8 um cmim ~0.1 pF: holds VDUMP through the first ~100 ps of a one-sided pul
 C {vsource.sym} 620 1860 0 0 {name=VLP value=0 savecurrent=false}
 C {lab_pin.sym} 620 1830 0 0 {name=l145 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 620 1890 0 0 {name=l146 sig_type=std_logic lab=VBNR}
-T {0 V probe between the VBN driver and the replica sink's gate: where benches/cp.sp breaks the replica loop (Middlebrook); no effect in circuit} 680 1785 0 0 0.18 0.18 {}
+T {0 V probe between the VBN driver and the replica sink's gate: where benches/cp.sp breaks the replica loop (Middlebrook); no effect on the operating point, but ngspice stopped on its branch in 2 of 10 mismatch lock runs (signoff/pending)} 680 1785 0 0 0.18 0.18 {}
 C {sg13g2_pr/rhigh.sym} 1040 1860 0 0 {name=RISO w=0.5u l=20u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 1830 0 0 {name=l147 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1040 1890 0 0 {name=l148 sig_type=std_logic lab=VBS}

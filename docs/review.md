@@ -36,3 +36,21 @@ signoff/pending where it is a locked row), **open** (no run yet), **not built ye
 | 2 mux input skew missing from the DNL budget | Held: the error budget now carries a mux-skew term (≤ 0.6 ps σ between neighbouring inputs; worst seam 0.56 LSB). The nominal STOP latency over the eight inputs spread 0.8 ps (241.7–242.5 ps, phase-select block run at tt, ideal taps). The event-path run that converts one event in each coarse segment and takes each tap's position at the Vernier's STOP input, at every corner and sample, comes with the model | still open (on signoff/pending) | — |
 | 3 starving area against lock time and power | Held, by the first cut: with 4 um / 0.26 um N and 8 um / 0.26 um P starving devices the VBN/VBP nodes carry ~1 pF and ~2 pF and the loops lock (lock bench); the plan's 90 um² devices would be ~45× that. Matching is therefore not met by area in this cut; the next issue carries it in parts that load the switched and loop nodes little (degeneration resistors, a fixed-current share on a static bias), shown on one cell for σ, range, lock and power together | still open (on signoff/pending) | lock, cell (tt) |
 | 4 the LSB fit across a seam passes a 20 % wrong LSB | Held: tests/test_figures.py::test_lsb_fit_ignores_a_seam_step builds the case (true LSB +20 %, a 1.6-code seam step) and shows a single straight line reading it inside ±15 %. Fixed: lsb_fit_ps is now one common slope with an intercept for each coarse segment (the tap SEL names); the test shows it returns the true 18.75 ps. The ±15 % limit is unchanged | fixed | make check |
+
+## Findings of the review of the first cut (issue 6, R1–R10)
+
+Runs named here are this issue's CI run (`.ci/run` on a clean clone, `signoff run` on both
+configurations) unless said otherwise.
+
+| finding | test or run | status | run |
+|---|---|---|---|
+| R1 cell matching | cell bench: sigma over 10 mismatch samples of each cell's delay offset, each edge; rows dll_cell_sigma_rise/fall (≤ 1 %), vernier_cell_sigma_rise/fall (≤ 0.6 %) | missed: 6.17 / 5.44 % (DLL cell), 4.32 / 3.07 % (Vernier cell); the cells have not been resized for matching (signoff/pending) | cell, tt |
+| R2 range moves with the corner | range bench, every corner: range rows and fast/slow_lock_position (0.15 … 0.85) | met: fast 0.674 … 1.222, slow 0.683 … 1.237; lock positions 0.349 … 0.734 | range, 4 corners |
+| R3 LSB fit | lsb_fit from the arbiter leads; tests/test_figures.py (ideal quantizer at many placements, seam step) | met in the tests (`make check`, 39 passed); the row itself is missed at ff_cold (12.84 ps) and under mismatch (signoff/pending) | make check; convert |
+| R4 short RSTN sticks the event path | an event-path run with that pulse | open: a scratch script only, not yet a bench (signoff/pending, event_bench) | — |
+| R5 replica loop stability | cp bench: both loops broken by Middlebrook at 15 VCTRL points, VCTRL floating and held; row cp_buffer_stability (≥ 60°) on the worse loop | met: 71.0° (ff_cold) … 78.2° | cp, 4 corners |
+| R6 dead time past 8 ns | EVENT to READY, normal and timeout paths | open: 6.2–6.5 ns at tt in a scratch event-path run only (signoff/pending, event_bench) | — |
+| R7 gentle benches | wire loads from the drawn line's extraction on the DLL lines; the cp bench over the window with the loop capacitor | in part: REF and EVENT are still ideal sources | cp; lock |
+| R8 schematics not drawn | drawn gate leaves for the PFD and start-up (gate_tg, gate_pfdflop, gate_dffr) | in part: arbiter, charge_pump, cp_buffer are still label grids (signoff/pending) | — |
+| R9 review runs cannot fail | tools/review.py returns 1 when a run prints FAIL; the Makefile's review targets keep that status through `tee` | fixed in code; not run this issue; L3 not re-run at the decision point | — |
+| R10 CI time | CI's wall time printed at its end | missed: 92 min on 8 cores against the 30-minute aim | CI |
