@@ -94,7 +94,7 @@ signed off; SIGNOFF OPEN means every failure is on signoff/pending.
 | spice/ | the levels above, hand-written: fast_line, slow_line, dll, event_path, vernier_stage, vernier_line, konvernier |
 | benches/ | ngspice decks and command benches: lock, range, cp, cell, convert |
 | python/konvernier/ | measurement scripts: raw files, edges, the code equation, the figures, whole-circuit runs |
-| tools/ | review.py (design-review runs), spice2sch.py (laid out the first cut of each schematic) |
+| tools/ | review.py (design-review runs), wire_loads.py (the lines' estimated wire loads from the drawn Vernier line) |
 | signoff/ | konvernier.toml (benches, cells), konvernier.limits.toml (the locked limits), pending |
 | docs/ | error-budget.md, review.md, failures.md |
 | tests/ | pytest tests; tests/cases/ the inputs the project writes |

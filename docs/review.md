@@ -51,6 +51,6 @@ configurations) unless said otherwise.
 | R5 replica loop stability | cp bench: both loops broken by Middlebrook at 15 VCTRL points, VCTRL floating and held; row cp_buffer_stability (≥ 60°) on the worse loop | met: 71.0° (ff_cold) … 78.2° | cp, 4 corners |
 | R6 dead time past 8 ns | EVENT to READY, normal and timeout paths | open: 6.2–6.5 ns at tt in a scratch event-path run only (signoff/pending, event_bench) | — |
 | R7 gentle benches | wire loads from the drawn line's extraction on the DLL lines; the cp bench over the window with the loop capacitor | in part: REF and EVENT are still ideal sources | cp; lock |
-| R8 schematics not drawn | drawn gate leaves for the PFD and start-up (gate_tg, gate_pfdflop, gate_dffr) | in part: arbiter, charge_pump, cp_buffer are still label grids (signoff/pending) | — |
+| R8 schematics not drawn | every leaf in xschem/ drawn with wires: the PFD and start-up built from drawn gate leaves (gate_tg, gate_pfdflop, gate_dffr); arbiter, charge_pump, cp_buffer and out_buffer redrawn from their label grids, each netlisting to the same circuit (netgen: circuits match uniquely against the label-grid netlists, devices and properties) | met; the logic-like levels (tap_sampler, phase_select, sequencer, start_latch) stay short SPICE levels built from the gate leaves, as the issue allows | make (xschem netlisting), netgen |
 | R9 review runs cannot fail | tools/review.py returns 1 when a run prints FAIL; the Makefile's review targets keep that status through `tee` | fixed in code; not run this issue; L3 not re-run at the decision point | — |
 | R10 CI time | CI's wall time printed at its end | missed: 92 min on 8 cores against the 30-minute aim | CI |
