@@ -9,8 +9,11 @@ Run A, lock: the DLLs with their tap loads (dlls_loaded, as the lock bench runs 
 and the Vernier idle and only load the taps), VCF and VCS from 0 V, 110 reference cycles. It gives
 the control voltages reached (mean of the last 10 ns) and TZ's latency behind REF (TZ modelled by
 the out_buffer on T0S).
-Run B, conversion: the whole circuit again, VCF and VCS starting at the voltages run A reached;
-after 10 ns, 12 EVENT edges 8 ns apart, event k at 500 ps + (k - 5.5) * 0.75 LSB after the edge of
+Run B, conversion: the whole circuit again, VCF and VCS starting at the voltages run A reached and
+the biases' 10 kOhm copies at their mean over run A's last 10 ns (their 10 kOhm x ~2.5 pF would
+otherwise still be settling during the events: started at 10 ns, the START path's delay drifted by
+19 ps over the first 50 ns with the event's phase held, in a run of this issue's failure notes);
+after 40 ns (the loop's own settling from the restart, ~35 ns), 12 EVENT edges 8 ns apart, event k at 500 ps + (k - 5.5) * 0.75 LSB after the edge of
 the sampler's tap 0 (TZ less its lag behind that tap, measured in run A, less a nominal 50 ps of
 EVENT to START), aimed at the seam between coarse segments 3 and 4. That centring is nominal: at tt
 the sweep crossed the seam between segments 4 and 5 (signoff/pending, convert_seam).
@@ -37,7 +40,8 @@ PERIOD_NS = 8
 SEAM_PS = 500.0           # the seam between coarse segments 3 and 4, after the sampler's tap 0
 LATCH_PS = 110.0          # the code's zero before the sampled tap-0 edge, nominal: START latch, splitter, tap buffer
 LOCK_NS = 112
-START_NS = 10
+START_NS = 40            # first event: the lines' switching shifts their bias nodes' mean by ~6 mV, settled by ~35 ns
+COPIES = ["xdut.vbnfv", "xdut.vbpfv", "xdut.vbnsv", "xdut.vbpsv"]
 SEL, FT = whole.SEL, whole.FT
 
 
@@ -51,11 +55,13 @@ def main():
     # run A: lock from rail 0
     d = os.environ["SIGNOFF_DIR"]
     wa = whole.simulate(d, "lock", whole.lock_deck("convert run A: lock from rail 0", header(), ROOT, (0.0, 0.0), LOCK_NS,
-                                                   ["ref", "xdut.lbt0s", "vcf", "vcs", "t0", "t0s", "t8", "t9", "s8"],
+                                                   ["ref", "xdut.lbt0s", "vcf", "vcs", "t0", "t0s", "t8", "t9", "s8"] + COPIES,
                                                    "lock.raw", vdd))
     t = wa["time"]
     tail = t > t[-1] - 10e-9
     vcf, vcs = float(np.mean(wa["v(vcf)"][tail])), float(np.mean(wa["v(vcs)"][tail]))
+    # the biases' 10 kOhm copies (same net names in dlls_loaded and konvernier) at their switching mean
+    copies = {n: float(np.mean(wa["v(%s)" % n][tail])) for n in COPIES}
     ref_r = edges.crossings(t, wa["v(ref)"], th)
     tz_r = edges.crossings(t, wa["v(xdut.lbt0s)"], th)
     late = tz_r[tz_r > t[-1] - 20e-9]
@@ -88,7 +94,8 @@ def main():
     leads_nodes = ["xdut.xvl.st%d" % k for k in stages] + ["xdut.xvl.fs%d" % k for k in stages]
     saves = ["event", "tz", "capture", "xdut.xcore.xev.start", "xdut.xcore.xev.arm"] + SEL + FT + leads_nodes
     wb = whole.simulate(d, "convert", whole.deck("convert run B: 12 events across the 3->4 seam", header(), ROOT,
-                                                 (vcf, vcs), stop, saves, "convert.raw", vdd, events=events))
+                                                 (vcf, vcs), stop, saves, "convert.raw", vdd, events=events,
+                                                 ics=copies))
     t = wb["time"]
     ev = edges.crossings(t, wb["v(event)"], th)
     tz = edges.crossings(t, wb["v(tz)"], th)

@@ -27,7 +27,7 @@ xr6 Q5P Q5N Q6P Q6N RT6 VBN VBP VDD VSS delay_cell
 * dummy load cell after R6
 xrdum Q6P Q6N QDP QDN RTDUM VBN VBP VDD VSS delay_cell
 xrt6 RT6 RT6OB VDD VSS out_buffer
-xts T0 T1 T2 T3 T4 T5 T6 T7 RT6 RT1 CT0 CT1 CT2 CT3 CT4 CT5 CT6 CT7
+xts T0 T1 T2 T3 T4 T5 T6 T7 RT6 RT1 START CT0 CT1 CT2 CT3 CT4 CT5 CT6 CT7
 + CN0 CN1 CN2 CN3 CN4 CN5 CN6 CN7 VDD VSS tap_sampler
 xps CT0 CT1 CT2 CT3 CT4 CT5 CT6 CT7 CN0 CN1 CN2 CN3 CN4 CN5 CN6 CN7 T0 T1 T2 T3 T4 T5 T6 T7
 + ARM RT6 START CLR SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 STOP STARTV VDD VSS phase_select

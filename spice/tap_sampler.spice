@@ -1,21 +1,27 @@
 * tap_sampler: eight tracking latches on the taps T0..T7, closed by R1's tap (konvernier architecture,
 * section 4; finding O1). CKI is R1's tap: R1 and its tap buffer are the same cell and buffer that
 * carry every sampled tap, so the latches see the taps against the START path's own reference.
-* Each latch tracks its tap while CK is low (X = NOT tap, one clocked inverter behind it) and closes
-* when CKB falls, three inverters after CKI. The latch's feedback engages as CKB falls, so a tap is
+* Each latch tracks its tap while CKB is high, from START's rise (X = NOT tap, one clocked inverter
+* behind it), and closes when CKB falls, three gates after CKI. The latch's feedback engages as CKB falls, so a tap is
 * seen when its edge has passed the input inverter and the output inverter (Q) by then: delta_s =
-* d(three clock inverters) - d(input and output inverters), gate delays that scale together over the
+* d(three clock gates) - d(input and output inverters), gate delays that scale together over the
 * corners (one clock inverter gave delta_s = -40 ps at tt). The feedback then regenerates a latch
 * caught mid-rail.
 * Outputs: CT[k] = tap k high at the close (the latch's Q), CN[k] = its complement (the storage node);
-* both follow the taps while CK is low and hold from the close until START falls.
-* TD is a dummy latch input that gives R5's tap the sampler load every tap carries.
-.subckt tap_sampler T0 T1 T2 T3 T4 T5 T6 T7 TD CKI CT0 CT1 CT2 CT3 CT4 CT5 CT6 CT7
+* both follow the taps from START's rise to the close and hold until the next START.
+* TD is a dummy latch input that gives R6's tap the sampler load every tap carries; like the others
+* it is closed whenever R6's tap moves (R6 rises ~5 cells after the close).
+.subckt tap_sampler T0 T1 T2 T3 T4 T5 T6 T7 TD CKI START CT0 CT1 CT2 CT3 CT4 CT5 CT6 CT7
 + CN0 CN1 CN2 CN3 CN4 CN5 CN6 CN7 VDD VSS
-* clock: CKB falls three inverters after R1's tap (the closing edge); CK enables the latches' feedback.
+* clock: CKB falls three gates after R1's tap (the closing edge); CK enables the latches' feedback.
 * The first inverter loads R1's tap as a sampled tap is loaded (latch, mux and buffer inputs, ~6 um).
+* The second stage is a NAND with START: the latches open only from START until R1's tap closes
+* them (CKB = START and not R1), so between events they hold and neither they nor the decoder
+* and select latches behind them follow the taps at 1 GHz (0.52 mW of idle toggling at tt before).
+* CK1 on A; the closing edge is CK1 falling through one PMOS of the NAND, as through the inverter
+* it replaced (wp 2u as before); START on B, a 1u/2u load beside R1's input pair.
 xc0a CKI CK1 VDD VSS gate_inv wn=2u wp=4u
-xc0b CK1 CK2 VDD VSS gate_inv wn=1u wp=2u
+xc0b CK1 START CK2 VDD VSS gate_nand2 wn=1u wp=2u
 xc1 CK2 CKB VDD VSS gate_inv wn=5u wp=4u
 xc2 CKB CK VDD VSS gate_inv wn=3u wp=6u
 xl0 T0 CKB CK CT0 CN0 VDD VSS gate_latch wn=2u wp=3u wfn=1u wfp=1.5u won=1u wop=1.5u

@@ -62,10 +62,12 @@ def pwl_pulses(node, edges_s, width_ns, vdd, name=None):
 
 
 def deck(title, header, root, vstart, stop_ns, saves, rawname, vdd, events=(), event_width_ns=2.0,
-         rstn_lows=(), step="20p"):
+         rstn_lows=(), step="20p", ics=None):
     """The whole circuit with an ideal 1 GHz REF, a 20 uA IBIAS and EVENT edges at events (s).
 
     rstn_lows: extra (start_ns, width_ns) pulses of RSTN low after the power-up reset.
+    ics: further {node: volts} held by .ic at the operating point (the biases' 10 kOhm copies at the
+    values a lock run reached, so that their 10 kOhm x ~2.5 pF do not settle during the events).
     """
     inc = "\n".join(".include %s" % os.path.join(root, "spice", n + ".spice") for n in levels(header))
     ev = pwl_pulses("event", events, event_width_ns, vdd) if events else "vevent event 0 0"
@@ -74,6 +76,7 @@ def deck(title, header, root, vstart, stop_ns, saves, rawname, vdd, events=(), e
         rst += ["%.4fn %g" % (t0, vdd), "%.4fn 0" % (t0 + 0.03), "%.4fn 0" % (t0 + w), "%.4fn %g" % (t0 + w + 0.03, vdd)]
     vf, vs = vstart
     sv = " ".join("v(%s)" % s for s in saves)
+    ic = "".join(" v(%s)=%.5f" % (n, v) for n, v in (ics or {}).items())
     return f"""{title}
 {header}
 {inc}
@@ -85,7 +88,7 @@ ibias vdda ibias 20u
 xdut vdda 0 ref ibias rstn event vcf vcs tz th
 + {' '.join(SEL)} {' '.join(FT)}
 + {' '.join(CT)} capture konvernier
-.ic v(vcf)={vf:.5f} v(vcs)={vs:.5f}
+.ic v(vcf)={vf:.5f} v(vcs)={vs:.5f}{ic}
 .save {sv} i(vdda)
 .tran {step} {stop_ns}n
 .control

@@ -28,14 +28,15 @@ regressions now on the list.
                                                       S8 │
                                                     [PFD_S]◄─T9
                                                       └─► CP_S ─► VCS ─► [delay_bias_S] ─► VBNS, VBPS
- EVENT ─►[START latch]─┬─► R1 ─ R2 ─ R3 ─ R4 ─┬─ R5 ─►[dummy mux, dummy gate]─► STARTV ─► Vernier slow cells
-                       │                      └─ ARM
+ EVENT ─►[START latch]─┬─► R1 ─ R2 ─ R3 ─ R4 ─ R5 ─┬─ R6 ─►[dummy mux, dummy gate]─► STARTV ─► Vernier slow cells
+                       │    └ R1's tap closes    └─ ARM
                        └─►[tap sampler, T0…T7]─► CT[7:0] ─►[decode ─► select latch (ARM) ─► 8:1 mux ─► STOP gate]─► STOP ─► Vernier fast cells
                           [sequencer: DONE ─► CAPTURE ─► CLR ─► READY; timeout]        arbiters ─► FT[9:0]
  T0, T4 ─► output buffers ─► TZ, TH (the code's time origin and its half-period copy)
 ```
 
-Code equation: F = ones in FT after bubble correction; c = (j − 6) mod 8 with j the tap SEL names;
+Code equation: F = ones in FT after bubble correction; c = (j − 7) mod 8 with j the tap SEL names
+(the sampler is closed by R1's tap, one cell after START, so the selected tap is the last risen one plus 7);
 v = 8c + 7 − F = floor(t/LSB), t the event's time after the TZ edge; CODE = v mod 64, BORROW = (v < 0).
 
 ## Results

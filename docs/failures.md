@@ -265,9 +265,38 @@ carries the 3 um P and 2 um N of QB's driver: UP and DN pulses of 122 ps at tt (
 at ss. The static phase error is this width times the pump's UP/DN mismatch and switch
 injection, so the error budget's 1 ps is not met at ss (pfd_offset).
 
-### Conversion at tt: code error 2.04 LSB and 4.76 mW after the DLL-control change (open)
-Cause: not traced yet. The CI run of this issue, with the gate-leaf PFD and start-up and the
-replica-compensated pump, coded all 12 events at tt with a 2.04 LSB code error (0.63 LSB on the
-first cut) and 4.76 mW (3.05 mW), while both DLLs locked within -2.2 / +0.9 ps. Both rows are on
-signoff/pending; the next step is the power split by supply branch and the events' codes against
-the seam.
+### Conversion at tt: 4.76 mW, the sampler and decoder following the taps between events
+Cause: the tap sampler's latches were transparent whenever R1's tap was low, that is between
+events, so CT/CN followed the eight taps at 1 GHz, and behind them the decoder's NANDs, the select
+latches (transparent until ARM) and the SEL outputs. A power split by supply branch (one 0 V
+source a block, whole circuit at tt, schematic, 6 events) gave 4.74 mW: phase selector 0.28,
+tap sampler 0.24, start-up controls 0.24 + 0.21, PFDs 0.28 + 0.28, pumps 0.17 + 0.17, buffers
+0.07 + 0.07, delay biases 0.11 + 0.10, bias mirror 0.21, fast line 0.96, slow line 0.55, Vernier
+0.39, output buffers 0.22, rest of the event path 0.16. The start-up controls clocked five flops
+each at 1 GHz long after EN had risen.
+Fix: the sampler's clock NAND opens the latches only from START's rise until R1's tap closes them
+(CKB = START and not R1); the start-up's register is clocked by REF nor EN and each mask flop by
+its input nor QA, so once locked only EN's flop is clocked. 4.23 mW in the same run (schematic;
+the convert bench's figure is in signoff/pending). Still above the 4 mW row: the PFDs, the bias
+mirror's process sensor (~66 uA) and the delay biases are the next blocks to look at.
+
+### Conversion at tt: code error 2.04 LSB, the bench converting before the biases settled
+Cause: run B restarted the whole circuit from the lock run's VCF and VCS only, and sent the first
+event at 10 ns. The lines' switching moves the mean of their bias nodes by ~6 mV (VBNF 0.5629 V at
+the operating point, 0.5686 V switching), which the loop settles in ~35 ns, and the 10 kOhm
+copies that bias the event path and the Vernier follow with ~25 ns more (VBPFV still moving at
+100 ns). With the event's phase held, START to STARTV fell by 19 ps over the first 50 ns; with it
+swept, that drift read as a residue slope of ~1.4 LSB an LSB, codes 33..44 over 8.2 LSB of input.
+Fix (bench): the copies start at their mean over the lock run's last 10 ns (.ic) and the first
+event comes at 40 ns; START to STARTV then held within 2.3 ps over 8 events and the residue within
+1 ps (same run, schematic). Not a circuit change: a macro that has run for a microsecond has
+settled.
+
+### Conversion: the Vernier's LSB in the whole circuit is 8 % short (open)
+Cause: not settled. The convert bench's leads fit 14.41 ps at tt (extracted line; 15.625 ps is
+the code's LSB), while the Vernier-line bench's delta row (Vernier cells against loaded DLL cells
+at fixed biases) passes; with the schematic line the whole circuit leaves residues of 137-139 ps
+uncoded (F = 10). Suspect: the DLL cells kick their own bias nodes as they switch (VBNF, VBPF
+15-18 mV p-p), so the loop locks a delay that includes the kick, while the Vernier's cells run on
+the filtered copies (7-12 mV p-p, at the event's phase). Next: the lines' bias nodes decoupled
+(inside the loop: its pole against the loop's crossover) or the Vernier's bias offset to match.
