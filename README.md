@@ -8,13 +8,14 @@ DLL locks its eight cells to that ninth tap (Ts = 140.625 ps), so LSB = Ts − T
 single clock. A flash sampler of the fast taps gives the coarse code; a phase selector hands the
 residue to a ten-stage Vernier line of replica cells with symmetric arbiters.
 
-Status: issue 6 (corners and mismatch) in progress. Every analog block is transistors (sg13_lv).
-The Vernier line is drawn in Magic and its extraction is simulated in every whole-circuit run. The
-DLL control (PFD, start-up) is built from drawn gate leaves. The model, the code-assembly logic and
-the datasheet come later. What is not met or not built is listed in `signoff/pending` with the
-figures of this issue's CI run (`.ci/run` on a clean clone). CI prints the list. The results table
-below is still the first cut's: that CI run read 2.04 LSB code error and 4.76 mW at tt, both
-regressions now on the list.
+Status: issue 6 (corners and mismatch) in progress. Every analog block is transistors (sg13_lv),
+and every leaf schematic is drawn with wires. The Vernier line is drawn in Magic and its extraction
+is simulated in every whole-circuit run. The DLL control (PFD, start-up) is built from drawn gate
+leaves. The model, the code-assembly logic and the datasheet come later. What is not met or not
+built is listed in `signoff/pending` with its figures and the run that made each; CI prints the
+list. The results table below is still the first cut's (another delay cell): at tt this issue's
+circuit reads 2.18 LSB code error and 4.25 mW (convert bench, `signoff sim`, after the sampler and
+start-up stopped clocking between events), both on the list with their traced causes.
 
 ## Block diagram
 

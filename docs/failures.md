@@ -290,13 +290,24 @@ swept, that drift read as a residue slope of ~1.4 LSB an LSB, codes 33..44 over 
 Fix (bench): the copies start at their mean over the lock run's last 10 ns (.ic) and the first
 event comes at 40 ns; START to STARTV then held within 2.3 ps over 8 events and the residue within
 1 ps (same run, schematic). Not a circuit change: a macro that has run for a microsecond has
-settled.
+settled. It did not lower the code error: the convert bench then read 2.18 LSB at tt (extracted
+line), the cause being the one of the next note.
 
-### Conversion: the Vernier's LSB in the whole circuit is 8 % short (open)
-Cause: not settled. The convert bench's leads fit 14.41 ps at tt (extracted line; 15.625 ps is
-the code's LSB), while the Vernier-line bench's delta row (Vernier cells against loaded DLL cells
-at fixed biases) passes; with the schematic line the whole circuit leaves residues of 137-139 ps
-uncoded (F = 10). Suspect: the DLL cells kick their own bias nodes as they switch (VBNF, VBPF
-15-18 mV p-p), so the loop locks a delay that includes the kick, while the Vernier's cells run on
-the filtered copies (7-12 mV p-p, at the event's phase). Next: the lines' bias nodes decoupled
-(inside the loop: its pole against the loop's crossover) or the Vernier's bias offset to match.
+### Conversion: the Vernier's step shrinks along the line and START's path moves with the event's phase (open)
+Cause: not settled. In the convert run at tt after the bench fix above (extracted line, code
+error 2.18 LSB, codes 33..44 over 8.3 LSB of input), the START lead over STOP at the ten arbiters
+falls ~14.5 ps a stage over the first stages and ~11 ps over the last (event 1: 67.3, 53.0, 38.1,
+24.8, 11.8, 0.8, -10.4, -21.8, -32.1, -43.6 ps), so the fitted LSB is 14.37 ps (15.625 ps is the
+code's); and START's path to the first slow cell grew by 27 ps over events 1-6 (t = 231-289 ps
+after TZ) and then held within 2 ps for events 6-12, while the selected tap's path held within 8
+ps. The Vernier-line bench's delta row, at fixed biases, passes. Suspect: the Vernier and event-path
+cells kick their 10 kOhm bias copies as they switch (each copy swings 7-12 mV p-p; ~20 units of
+~0.6 fC each on ~2.5 pF is ~5 mV), so the later stages run on a disturbed bias, and a kick's
+recovery overlaps the next edges differently at each phase. Next: a buffered, decoupled copy for
+the Vernier and the event path.
+Attempt (rejected): ~10 pF MOS decoupling on each of the four copies, behind the existing 10 kOhm.
+In a lock run at tt (schematic cells) the fast DLL no longer locked from rail 0 (VCF 0.64 V against
+0.47 V, -13 ps after 169 cycles) and the slow DLL not from rail 1: through 10 kOhm the caps load the
+delay bias's outputs at the loop's frequencies. A copy that is to be decoupled needs a buffer (or a
+far larger resistor), not a cap on the present node.
+
