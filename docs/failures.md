@@ -311,3 +311,31 @@ In a lock run at tt (schematic cells) the fast DLL no longer locked from rail 0 
 delay bias's outputs at the loop's frequencies. A copy that is to be decoupled needs a buffer (or a
 far larger resistor), not a cap on the present node.
 
+
+### delay_cell: matching 6.2 / 5.4 % an edge against the 1 % budget (R1; first resizing study, not yet taken)
+Cause: split by device group (cell bench at tt, 10 fixed-seed samples, mismatch switched off group
+by group with the kit's per-instance mm_ok = 0): the tap buffer's first inverter (N 0.3u/0.13u,
+sigma Vt ~20 mV) reading OUTP's starved ramp (7 mV/ps at its midpoint) carries ~76 % of the rising
+edge's variance; the N starving devices (gm/Id ~7.7 /V) ~40 % of the falling edge's, then the tap
+buffer and the switches. Every resize that loads the rails costs energy (cell_power at 0.127 of
+0.13 mW at ff_cold) or slows the ss_cold fast end (116.6 ps against the 125 ps lock point); longer
+starving devices run out of headroom at 1.2 V and compress the range.
+Measured resizes (same runs): T1 N 0.45u, P 0.6u: rise 4.71 %, fall 5.45 %, 0.1288 mW at ff_cold;
+T1 0.6u/0.6u at 0.26u with switches 0.7u/1.4u: rise 2.87 %, fall 5.47 %, but no lock at ss_cold
+(fast end 145.7 ps); starving W and L doubled: rise 8.99 %, range 1.24:1; four units a Vernier cell
+(with T1 0.45u/0.45u): 1.46 / 1.46 % against two units' 3.50 / 3.53 %.
+Analysis: Pelgrom scaling from the split puts 1 % on both edges at roughly 50x T1's area, 40x the
+starving devices', 23x T2's and 11x the switches', about 1 mW a cell at tt, ~10x the power row
+(the matching, speed and power trade-off of Kinget, "Device mismatch and tradeoffs in the design of
+analog circuits", IEEE JSSC 2005). Next: T1 at 0.45u and four units a Vernier cell (the layout's
+unit table and the stage netlist), checked on the range bench at ss_cold; the budget's matching
+share goes back to the plan (a trim or a changed allocation).
+
+### Conversion at the other corners after the gated sampler and the settled bench (open)
+Cause: not separated yet. In the CI run of that change fewer events coded than in the CI run
+before it: ff_cold 10 of 12 (12 before; the first two events' residues exceed the ten stages,
+F = 10), ss_hot 8 (11), ss_cold 4 (10). At ss the DLLs are still 5-21 ps off lock after the lock
+run's 110 cycles, and the conversion run now sends its first event at 40 ns instead of 10 ns, so
+the loop drifts longer (the sampled segment moved one tap in ~25 ps of input); the sampler's
+latches also now open only at START. Next: the same runs with the sampler's old clock, to separate
+the two, and lock at ss (fast_lock, slow_lock).
