@@ -5,7 +5,8 @@
 * high. Once locked nothing here is clocked but EN's flop: the register's clock is REF nor EN (it
 * stops when EN rises, S1..S3 all 1; RSTN clears them and EN's flop, still clocked, then drops EN
 * on a REF falling edge, which restarts it), and each mask flop's clock is its input nor QA (it stops
-* once QA is set). 1 GHz clocking of five flops cost ~0.1 mW at tt with both DLLs.
+* once QA is set). 1 GHz clocking of five flops is estimated at ~0.1 mW with both DLLs (not
+* measured apart: with the sampler's change, 0.51 mW less at tt).
 * LG = REF and EN opens the line gate; PRST = not EN holds the PFD cleared, and EN low clears the masks.
 * First-edge masks: AM = A and (QA or not MASKA), QA a flop on A's falling edge (D = 1) cleared while
 * EN is low, so with MASKA = 1 the first A pulse after EN rises is blocked; B, MASKB, BM the same.

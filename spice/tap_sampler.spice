@@ -17,7 +17,8 @@
 * The first inverter loads R1's tap as a sampled tap is loaded (latch, mux and buffer inputs, ~6 um).
 * The second stage is a NAND with START: the latches open only from START until R1's tap closes
 * them (CKB = START and not R1), so between events they hold and neither they nor the decoder
-* and select latches behind them follow the taps at 1 GHz (0.52 mW of idle toggling at tt before).
+* and select latches behind them follow the taps at 1 GHz (before, the sampler and the phase
+* selector drew 0.24 + 0.28 mW at tt in a power split by block).
 * CK1 on A; the closing edge is CK1 falling through one PMOS of the NAND, as through the inverter
 * it replaced (wp 2u as before); START on B, a 1u/2u load beside R1's input pair.
 xc0a CKI CK1 VDD VSS gate_inv wn=2u wp=4u

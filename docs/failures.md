@@ -286,7 +286,7 @@ event at 10 ns. The lines' switching moves the mean of their bias nodes by ~6 mV
 the operating point, 0.5686 V switching), which the loop settles in ~35 ns, and the 10 kOhm
 copies that bias the event path and the Vernier follow with ~25 ns more (VBPFV still moving at
 100 ns). With the event's phase held, START to STARTV fell by 19 ps over the first 50 ns; with it
-swept, that drift read as a residue slope of ~1.4 LSB an LSB, codes 33..44 over 8.2 LSB of input.
+swept, the codes ran 33..44 over 8.2 LSB of input, a slope that stayed after the fix (next note).
 Fix (bench): the copies start at their mean over the lock run's last 10 ns (.ic) and the first
 event comes at 40 ns; START to STARTV then held within 2.3 ps over 8 events and the residue within
 1 ps (same run, schematic). Not a circuit change: a macro that has run for a microsecond has
