@@ -8,14 +8,16 @@ DLL locks its eight cells to that ninth tap (Ts = 140.625 ps), so LSB = Ts − T
 single clock. A flash sampler of the fast taps gives the coarse code; a phase selector hands the
 residue to a ten-stage Vernier line of replica cells with symmetric arbiters.
 
-Status: issue 6 (corners and mismatch) in progress. Every analog block is transistors (sg13_lv),
-and every leaf schematic is drawn with wires. The Vernier line is drawn in Magic and its extraction
-is simulated in every whole-circuit run. The DLL control (PFD, start-up) is built from drawn gate
-leaves. The model, the code-assembly logic and the datasheet come later. What is not met or not
-built is listed in `signoff/pending` with its figures and the run that made each; CI prints the
-list. The results table below is still the first cut's (another delay cell): at tt this issue's
-circuit reads 2.18 LSB code error and 4.25 mW (convert bench, `signoff sim`, after the sampler and
-start-up stopped clocking between events), both on the list with their traced causes.
+Status: corners and mismatch are not closed. Every analog block is transistors (sg13_lv), and
+every leaf schematic is drawn with wires. The Vernier line is drawn in Magic and its extraction is
+simulated in every whole-circuit run. The DLL control (PFD, start-up) is built from drawn gate
+leaves. The model, the code-assembly logic and the datasheet are not built yet. At tt this circuit
+misses the lock row from rail 1 (fast DLL 120 cycles, slow DLL 149, against 100), the code error
+(2.18 LSB against 1) and the analog power (4.25 mW against 4); at ss_hot, ss_cold and ff_cold it
+misses the lock rows and codes only some of the events, and at ff, 1.08 V, 85 °C it misses the lock
+rows; under mismatch it misses the phase-error,
+code-error and LSB rows. Every figure not met and every part not built is listed in
+`signoff/pending` with the run that made it; CI prints the list.
 
 ## Block diagram
 
@@ -42,36 +44,50 @@ v = 8c + 7 − F = floor(t/LSB), t the event's time after the TZ edge; CODE = v 
 
 ## Results
 
-Typical corner (tt, 1.2 V, 27 °C), schematic. Runs: `signoff run signoff/konvernier.toml` before
-this submission (build/signoff/konvernier/, the same benches, corners and seeds as CI); the tt
-figures are also what `make lock-tt`, `make range-tt`, `make cp-tt`, `make cell-tt` and
-`make convert` print.
+Typical corner (tt, 1.2 V, 27 °C). Runs: **CI** is `signoff run signoff/konvernier.toml` in CI on a
+clean clone of the gated-sampler commit (9feb8b2: the delay cells and the Vernier line simulated
+from their extraction, the other leaves from their schematics);
+**lock, 5 ps** is the lock deck at tt under `signoff sim`, with its time step limited to 5 ps
+(scratch runs of the same circuit, not committed). The lock deck as committed limits the step to 20 ps, which is
+not converged for this loop; its lock figures are in signoff/pending, marked so (lock_deck_step).
 
 | figure | tt | row (limit) | run |
 |---|---|---|---|
-| fast DLL lock from rail 0 / 1 | 45 / 75 cycles | fast_lock (≤ 100) | lock, tt |
-| slow DLL lock from rail 0 / 1 | 61 / 91 cycles | slow_lock (≤ 100) | lock, tt |
-| fast static phase error, rail 0 / 1 | +0.32 / +1.17 ps | fast_phase_error (±4 ps) | lock, tt |
-| slow static phase error, rail 0 / 1 | −1.32 / −0.31 ps | slow_phase_error (±4 ps) | lock, tt |
-| fast line delay at the rails / 1000 ps | 0.758 … 1.248 | fast_range_min/max (0.6 … 1.4) | range, tt |
-| slow line delay at the rails / 1125 ps | 0.689 … 1.178 | slow_range_min/max (0.6 … 1.4) | range, tt |
-| pump buffer phase margin | 76.2° | cp_buffer_stability (≥ 60°) | cp, tt |
-| code error, 12 events across a seam | 0.631 LSB | code_error_typical (≤ 1 LSB) | convert, tt |
-| fitted fine LSB | 14.90 ps | lsb_fit (13.28 … 17.97 ps) | convert, tt |
-| analog power, 1 GHz, 125 M events/s | 3.05 mW | analog_power (≤ 4 mW) | convert, tt |
-| one delay cell, energy a cycle | 30.2 fJ (0.030 mW) | cell_power, the project's row (≤ 0.13 mW, the plan's) | cell, tt |
-| SEL settled before ARM | −74.3 ps (missed) | sel_margin, the project's row (≥ 100 ps, the plan's) | convert, tt |
+| fast DLL lock from rail 0 / 1 | 64 / 120 cycles (missed from rail 1) | fast_lock (≤ 100) | lock, 5 ps |
+| slow DLL lock from rail 0 / 1 | 75 / 149 cycles (missed from rail 1) | slow_lock (≤ 100) | lock, 5 ps |
+| fast static phase error, rail 0 / 1 | −3.48 / −2.78 ps | fast_phase_error (±4 ps) | lock, 5 ps |
+| slow static phase error, rail 0 / 1 | −3.68 / −3.23 ps | slow_phase_error (±4 ps) | lock, 5 ps |
+| code error, 12 events across a seam | 2.18 LSB (missed) | code_error_typical (≤ 1 LSB) | CI |
+| fitted fine LSB | 14.37 ps | lsb_fit (13.28 … 17.97 ps) | CI |
+| analog power, 1 GHz, 125 M events/s | 4.25 mW (missed) | analog_power (≤ 4 mW) | CI |
+| SEL settled before ARM | 202.1 ps | sel_margin, the project's row (≥ 100 ps, the plan's) | CI |
+| PFD reset pulse | 122 ps (missed) | pfd_reset, the project's row (the plan's 40 ps) | CI |
+| PFD and pump static offset | −1.06 ps (missed) | pfd_offset, the project's row (the error budget's 1 ps) | CI |
+| line delay ranges and lock positions, pump buffer phase margin, cell power | met at the four corners (none is on signoff/pending) | range, cp, cell rows | CI |
 | model agreement, DNL, INL, rms error | not built yet | model rows | — |
 
-Other corners and the mismatch samples are printed by every CI run and listed, where missed,
-in signoff/pending. In short (same run): at ss_hot and ss_cold the lines are too slow even at
-full control current (fast delay at the fast rail 1.17 and 1.14 × 1000 ps), so neither DLL locks
-and no event is coded; at ff_cold both DLLs lock but take 110–141 cycles, the code error is 1.05
-LSB and the fitted LSB 13.0 ps; the pump buffer's phase margin is 52.6° at ff_cold. Under
-mismatch the static phase errors reach ±17 ps: the starving devices are 1–2 um², far below what
-matching needs (docs/review.md, second review case 3). Corners and mismatch are the next issue.
+Other corners and the mismatch samples, the same CI run (each figure is in signoff/pending): at
+ss_hot and ss_cold neither DLL locks within 100 cycles from either rail, and 8 and 4 of the 12
+events are coded; at ff_cold the fast DLL takes 163 cycles from rail 0, the slow DLL 163 and 111
+cycles from rails 0 and 1, and 10 of the 12 events are coded. At the crossing ff, 1.08 V, 85 °C from
+rail 0 (a scratch lock run of konvernier_core with a 5 ps step) the fast DLL takes 142 cycles and
+the slow DLL's error settles at −4.42 ps, outside its row (the lock deck there, with a 5 ps step:
+fast 69 cycles, slow error −4.34 ps). Under mismatch at tt the code error reaches 3.20 LSB and one
+of the five samples leaves an event uncoded; the fast DLL's static phase error reaches −15.8 ps
+over ten samples (read with the lock deck's 20 ps step).
 
 ## Use
+
+| pin | what |
+|---|---|
+| VDDA, VSSA | analog supply, 1.2 V (the corners run 1.08 and 1.32 V) |
+| REF | the 1 GHz reference clock |
+| IBIAS | 20 µA into the pin from the bias reference; the only value simulated |
+| RSTN | reset, active low (0.2 ns or longer); the start-up control opens the lines on a REF falling edge about three cycles after RSTN rises |
+| EVENT | the photon event, a rising edge; one every 8 ns |
+| VCF, VCS | the fast and slow DLLs' control voltages (their loop capacitors' nodes) |
+| TZ, TH | the code's time origin (tap 0 through an output buffer) and its half-period copy (tap 4) |
+| SEL[7:0], CT[7:0], FT[9:0], CAPTURE | the selected tap, the sampler's thermometer, the Vernier's thermometer and the capture strobe, for the code assembly (not built yet) |
 
 Two commands:
 

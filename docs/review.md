@@ -13,20 +13,20 @@ signoff/pending where it is a locked row), **open** (no run yet), **not built ye
 | finding | test or run that keeps it | status | run that showed it |
 |---|---|---|---|
 | O1 sampler offset sign | `make review-o1`: 16 events in 2 ps steps across the seam between coarse segments 3 and 4; codes continuous across it, δs referred to the Vernier (15.6 ± 10 ps). Every corner: next issue | missed at tt, in part: the first conversion runs showed the finding again (the sampler, clocked by the START latch, saw the taps 81 ps late against the Vernier; docs/failures.md) and the sampler is now clocked by R1's tap. review-o1 then crossed the seam (c from 3 to 4 between t = 270.6 and 272.6 ps after TZ) with codes 31, 31 before it and 30, 30, 30, 31 after: the residue right after the seam reads 9 fine codes, one more than the tap spacing allows, a step of −1 LSB (DNL ≈ −1 LSB at that seam at tt). The run's own δs figure is wrong for a sampler clocked by R1 (it printed 80.6 ps against the wrong tap edge) and is not used. On signoff/pending (review_o1_delta_s) | convert, tt (first runs); review-o1, tt |
-| O2 dummies ahead of the first counted stage | convert bench: code_error_lsb ≤ 1 at tt; each event's v printed against floor(t/LSB) | met at tt: code error 0.63 LSB, the 12 codes monotonic (31 to 39) across one seam, with one common offset against t/LSB (see O5) | convert, tt (signoff run before this submission) |
-| O3 one start-up rule for both DLLs | lock bench, both rails, every corner (fast_lock, slow_lock rows); masks per instance (fast: reference only; slow: both) | met at tt: fast 45 / 75 cycles, slow 61 / 91 cycles from rails 0 / 1; other corners: CI | lock, tt (signoff run before this submission) |
+| O2 dummies ahead of the first counted stage | convert bench: code_error_lsb ≤ 1 at tt; each event's v printed against floor(t/LSB) | missed at tt: code error 2.18 LSB (the first cut, with another cell, read 0.63); the Vernier's step falls along the line and START's path moves with the event's phase (signoff/pending, code_error_typical) | convert, tt (CI run of the gated sampler) |
+| O3 one start-up rule for both DLLs | lock bench, both rails, every corner (fast_lock, slow_lock rows); masks per instance (fast: reference only; slow: both) | missed at tt from rail 1: fast 64 / 120 cycles, slow 75 / 149 cycles from rails 0 / 1 (the first cut read 45 / 75 and 61 / 91); other corners on signoff/pending | lock, tt, time step limited to 5 ps (scratch) |
 | O4 model's time origin | model_agreement row at every corner | not built yet (the model, a later issue) | — |
 | O5 period boundary is TZ's | `make review-o5`: events at TZ −2.5 … +2.5 LSB; codes 62, 63, 0, 1 and BORROW placing each event within 1.5 LSB of its time | missed at tt: the eight events around a TZ edge were coded 11 to 16, not 62, 63, 0, 1; the code's zero lies ~14 LSB (~219 ps) before the TZ edge, because TZ is tap 0 through an output buffer (104 ps behind the sampler's tap 0) while the code counts from the cells' edges (62 ps of tap buffer and R1's 19 ps before that tap). Codes were continuous and BORROW never set. On signoff/pending (tz_time_origin) | review-o5, tt |
-| L1 loop gain at a rail | range bench: fast/slow_lock_position and fast/slow_least_gain_ns_per_v (own figures); lock rows from both rails | in part at tt: the lock points lie at 0.51 (fast) and 0.36 (slow) of their delay ranges, inside the 15 % margin; the least gain is 0.13 (fast) and 0.15 (slow) ns/V near the top rail, under the plan's 0.5 ns/V; both DLLs lock from both rails | range, lock, tt (signoff run before this submission) |
+| L1 loop gain at a rail | range bench: fast/slow_lock_position and fast/slow_least_gain_ns_per_v (own figures); lock rows from both rails | in part: the lock positions are met at the four corners (R2); the least-gain figures (0.13 and 0.15 ns/V near the top rail at tt) are the first cut's and were not read again; from rail 1 at tt neither DLL locks within 100 cycles (O3) | range (first cut; CI run of the gated sampler); lock, tt, 5 ps step (scratch) |
 | L2 EVENT qualification | `make review-l2`: a second EVENT 1.5 ns after the first, and a 6 ns EVENT: three conversions for four EVENT edges, the first code unchanged | met at tt: 3 CAPTURE edges for 4 EVENT edges; the second EVENT had no conversion; the first, the 6 ns and a later EVENT at the same phase coded 32, 32, 33 | review-l2, tt |
 | L3 metastable sampler | `make review-l3`: EVENT at the sampler's balance point in 0.5 ps steps: every code valid and the 13 codes within 2 LSB | met at tt: 13 events over 6 ps all valid, coded 42 and 43 (the sweep was placed by TZ, so it sat near a fine-code threshold rather than on the coarse decision point; see O5) | review-l3, tt |
 | L4 short RSTN pulse | `make review-l4`: from rail 1, a 0.2 ns RSTN pulse after lock; both DLLs back within 4 ps in ≤ 100 cycles | met at tt: both DLLs within 4 ps 3 cycles after the restart, +1.15 ps (fast) and −0.39 ps (slow) at the end of the run. (The run's first analysis paired edges by index across the restart and read a 1000 ps slip; it now takes each line-end edge against the nearest reference edge, which cannot see a whole-period slip; none can occur inside the bounded delay range, 0.758-1.248 periods at tt by the range bench) | review-l4, tt |
 | L5 dump node at ss_cold | cp bench: dump_error_mv (≤ 5 mV) and updn_mismatch_pct (≤ 3 %) over 0.25–0.95 V, own figures at every corner | met at tt: 1.64 mV, 0.59 %; ss_cold: CI's run | cp, tt (signoff run before this submission) |
-| B1 seam DNL | dnl, dnl_mismatch rows (model); lock bench prints e_f and e_s | e_f +0.32 / +1.17 ps, e_s −1.32 / −0.31 ps at tt (rails 0 / 1): inside the 4 ps row, at or just over the budget's 1 ps; DNL not built yet (model) | lock, tt (signoff run before this submission) |
+| B1 seam DNL | dnl, dnl_mismatch rows (model); lock bench prints e_f and e_s | e_f −3.48 / −2.78 ps, e_s −3.68 / −3.23 ps at tt (rails 0 / 1): inside the 4 ps row, over the budget's 1 ps; DNL not built yet (model) | lock, tt, time step limited to 5 ps (scratch) |
 | B2 matching sizing | delay-cell mismatch run printing σ(delay)/delay | not built yet (next issue: corners and mismatch); first-cut starving devices are 1–2 um², far below the 80–100 um² that B2 asks (see case 3) | — |
-| B3 loop gain from I_cp and C_loop | lock rows, every corner, both rails; I_cp/C_loop = 50 uA / 0.25 pF = 200 V/us in dll | met at tt: fast ≤ 75 cycles (budget 45), slow ≤ 91 cycles (budget 70): inside the 100-cycle row, over the plan's budget from rail 1 | lock, tt (signoff run before this submission) |
-| B4 sampler and decoder settle against ARM | convert bench: sel_margin_ps, ARM less the last SEL edge ([[goal]] ≥ 100 ps, the plan's 400 ps against ARM at 500 ps), sel_settle_ps and arm_after_start_ps | missed at tt: −74.3 ps (SEL last moved 648 ps after START, ARM at 572 ps, for the event nearest the sampler's decision point; the sampler now starts one cell later, at R1's tap); ff_cold 177 ps; the project's row sel_margin, on signoff/pending | convert, tt (signoff run before this submission) |
-| B5 line power counted at half | cell bench: energy_fj, power_mw of one sized delay cell (the project's row cell_power ≤ 0.13 mW); analog_power row | met at every corner: 0.024 to 0.038 mW a cell (30.2 fJ a cycle at tt); analog power 3.05 mW at tt | cell, convert, tt (signoff run before this submission) |
+| B3 loop gain from I_cp and C_loop | lock rows, every corner, both rails; I_cp/C_loop = 50 uA / 0.25 pF = 200 V/us in dll | missed at tt: fast 120 cycles, slow 149 cycles from rail 1 (budgets 45 and 70, row 100) | lock, tt, time step limited to 5 ps (scratch) |
+| B4 sampler and decoder settle against ARM | convert bench: sel_margin_ps, ARM less the last SEL edge ([[goal]] ≥ 100 ps, the plan's 400 ps against ARM at 500 ps), sel_settle_ps and arm_after_start_ps | met at tt (202.1 ps) and ff_cold (310.7 ps); missed at ss_hot (81.2 ps) and ss_cold (86.4 ps), the project's row sel_margin, on signoff/pending. The first cut read −74.3 ps at tt | convert, 4 corners (CI run of the gated sampler) |
+| B5 line power counted at half | cell bench: energy_fj, power_mw of one sized delay cell (the project's row cell_power ≤ 0.13 mW); analog_power row | cell_power met at the four corners (not on signoff/pending); analog power missed at tt, 4.25 mW against 4 mW (the first cut read 3.05 mW) | cell, convert (CI run of the gated sampler) |
 
 ## Cases of the second review of the plan (issue 4)
 
