@@ -53,4 +53,4 @@ configurations) unless said otherwise.
 | R7 gentle benches | wire loads from the drawn line's extraction on the DLL lines; the cp bench over the window with the loop capacitor | in part: REF and EVENT are still ideal sources | cp; lock |
 | R8 schematics not drawn | every leaf in xschem/ drawn with wires: the PFD and start-up built from drawn gate leaves (gate_tg, gate_pfdflop, gate_dffr); arbiter, charge_pump, cp_buffer and out_buffer redrawn from their label grids, each netlisting to the same circuit (netgen: circuits match uniquely against the label-grid netlists, devices and properties) | met; the logic-like levels (tap_sampler, phase_select, sequencer, start_latch) stay short SPICE levels built from the gate leaves, as the issue allows | make (xschem netlisting), netgen |
 | R9 review runs cannot fail | tools/review.py returns 1 when a run prints FAIL; the Makefile's review targets keep that status through `tee` | fixed in code; not run this issue; L3 not re-run at the decision point | — |
-| R10 CI time | CI's wall time printed at its end | missed: 109 min on 8 cores against the 30-minute aim (clean clone of the gated-sampler commit; 92 min the run before) | CI |
+| R10 CI time | CI's wall time printed at its end | missed: 67 min on 8 cores against the 30-minute aim (clean clone of e725936, nothing else running; 109 min for the gated-sampler commit with helper studies sharing the machine) | CI |
