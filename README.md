@@ -14,10 +14,10 @@ simulated in every whole-circuit run. The DLL control (PFD, start-up) is built f
 leaves. The model, the code-assembly logic and the datasheet are not built yet. At tt this circuit
 misses the lock row from rail 1 (fast DLL 120 cycles, slow DLL 149, against 100), the code error
 (2.18 LSB against 1) and the analog power (4.25 mW against 4); at ss_hot, ss_cold and ff_cold it
-misses the lock rows and codes only some of the events, and at ff, 1.08 V, 85 °C it misses the lock
-rows; under mismatch it misses the phase-error,
-code-error and LSB rows. Every figure not met and every part not built is listed in
-`signoff/pending` with the run that made it; CI prints the list.
+misses the lock rows and codes only some of the events, and at ff, 1.08 V, 85 °C it misses the
+lock rows; under mismatch it misses the phase-error, code-error and LSB rows. Every figure not met
+and every part not built is listed in `signoff/pending` with the run that made it; CI prints the
+list.
 
 ## Block diagram
 
@@ -48,8 +48,9 @@ Typical corner (tt, 1.2 V, 27 °C). Runs: **CI** is `signoff run signoff/konvern
 clean clone of the gated-sampler commit (9feb8b2: the delay cells and the Vernier line simulated
 from their extraction, the other leaves from their schematics);
 **lock, 5 ps** is the lock deck at tt under `signoff sim`, with its time step limited to 5 ps
-(scratch runs of the same circuit, not committed). The lock deck as committed limits the step to 20 ps, which is
-not converged for this loop; its lock figures are in signoff/pending, marked so (lock_deck_step).
+(scratch runs of the same circuit, not committed). The lock deck as committed limits the step to
+20 ps, which is not converged for this loop; its lock figures are in signoff/pending, marked so
+(lock_deck_step).
 
 | figure | tt | row (limit) | run |
 |---|---|---|---|

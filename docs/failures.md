@@ -339,3 +339,11 @@ run's 110 cycles, and the conversion run now sends its first event at 40 ns inst
 the loop drifts longer (the sampled segment moved one tap in ~25 ps of input); the sampler's
 latches also now open only at START. Next: the same runs with the sampler's old clock, to separate
 the two, and lock at ss (fast_lock, slow_lock).
+
+### lock deck: a time step that is not converged (open)
+Cause: the lock deck's `.tran 20p 175n` gives no step limit, so ngspice limits the step to the
+20 ps print step, too coarse for this loop. At tt from rail 1 the fast DLL read 94 cycles with it
+(CI run of the gated sampler) and 120 cycles with a 5 ps limit (lock, 5 ps, scratch; no run at
+a finer step was made here). A 5 ps lock run of the whole macro was stopped by
+`signoff sim`'s time-out after about 95 minutes. Fix: not made yet (documents only so far); the
+deck's step limit, with the lock rows read again, is on signoff/pending (lock_deck_step).
